@@ -1,0 +1,38 @@
+# Rielna build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= rf
+CORNER ?= tt
+
+.PHONY: all setup cosim test check sim clean
+
+all: cosim
+
+# Install the packages that the project imports
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Build the trim logic for d_cosim
+cosim: build/logic/trim_sar_cosim.so
+
+build/logic/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv tests/logic/build_cosim.sh tests/logic/cosim_smoke.sp
+	sh tests/logic/build_cosim.sh
+
+# Run the measurement tests
+test:
+	$(PYTHON) -m pytest tests -q
+
+# Build, test, then sign off every configuration
+check: all test
+	@for config in $(CONFIGS); do \
+	  echo "check: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Run one bench at one corner while designing
+sim: all
+	signoff sim signoff/rielna.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasurementError(Exception):
+    """An input that cannot give a trustworthy figure."""
