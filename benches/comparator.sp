@@ -16,12 +16,16 @@ Trim comparator testbench
 .param rsense=808 rref=3232 rtester=1meg
 .param rref_total={rref*rtester/(rref + rtester)}
 
+* values read by the control block
 .csparam supply={vdd_lo}
+.csparam idle_from={first_edge/2}
+.csparam idle_to={first_edge - 5n}
 .csparam period={period}
 .csparam rise_edge={rise_edge}
 .csparam fall_edge={fall_edge}
 .csparam ramp_first={ramp_first}
 .csparam ramp_last={ramp_last}
+.csparam low_edge={low_edge}
 .csparam low_flip_edge={low_flip_edge}
 .csparam high_edge={high_edge}
 .csparam high_flip_edge={high_flip_edge}
@@ -102,7 +106,7 @@ set num_threads=1
 save v(inp) v(inn) v(inp_quiet) v(inn_quiet) v(strobe) v(out) i(vsupply)
 let half = supply/2
 
-* ramp and common-mode run
+* run the ramp and the common-mode ends
 echo "comparator: ramp and common-mode run to $&stop_ramp s"
 tran 10p $&stop_ramp 0 50p
 
@@ -111,19 +115,35 @@ meas tran edge_zero when v(strobe)=$&half rise=1 > /dev/null
 let source_diff = v(inp_quiet) - v(inn_quiet)
 let residual = v(inp) - v(inp_quiet) - v(inn) + v(inn_quiet)
 
-* idle current before the first strobe
+* read the idle current before the first strobe
 let idle = 0
-meas tran idle avg i(vsupply) from=50n to=95n > /dev/null
+meas tran idle avg i(vsupply) from=$&idle_from to=$&idle_to > /dev/null
 let idle_ua = -idle*1e6
 
-* kickback from the first strobe on
+* Read kickback from the first strobe on, but not for three strobes after each common-mode step,
+* where the input capacitance makes the pins lag their unloaded copies.
 let kick_inp = abs(v(inp) - v(inp_quiet))
 let kick_inn = abs(v(inn) - v(inn_quiet))
-let kick_inp_max = 0
-let kick_inn_max = 0
-meas tran kick_inp_max max kick_inp from=$&edge_zero to=$&stop_ramp > /dev/null
-meas tran kick_inn_max max kick_inn from=$&edge_zero to=$&stop_ramp > /dev/null
-let kick_mv = 1e3*max(kick_inp_max, kick_inn_max)
+let window_start = vector(3)
+let window_stop = vector(3)
+let window_start[0] = edge_zero
+let window_stop[0] = edge_zero + low_edge*period
+let window_start[1] = edge_zero + (low_edge + 3)*period
+let window_stop[1] = edge_zero + high_edge*period
+let window_start[2] = edge_zero + (high_edge + 3)*period
+let window_stop[2] = stop_ramp
+let kick_mv = 0
+let j = 0
+while j lt 3
+  let from = window_start[j]
+  let to = window_stop[j]
+  let kick_inp_max = 0
+  let kick_inn_max = 0
+  meas tran kick_inp_max max kick_inp from=$&from to=$&to > /dev/null
+  meas tran kick_inn_max max kick_inn from=$&from to=$&to > /dev/null
+  let kick_mv = max(kick_mv, 1e3*max(kick_inp_max, kick_inn_max))
+  let j = j + 1
+end
 
 * judge every decision from the ramp on
 let errors = 0
@@ -202,7 +222,7 @@ echo "polarity_errors = $&errors"
 echo "idle_ua = $&idle_ua"
 set offset_volts = $&offset
 
-* timing run at the offset plus and minus the overdrive
+* time both polarities at the offset plus and minus the overdrive
 echo "comparator: timing run at an offset of $&offset_mv mV"
 alter vshift dc = $&offset
 tran 10p $&stop_timing 0 50p

@@ -71,9 +71,9 @@ if restore_flag[0] > 0.5
   alterparam loadat=1
   set searched = "$&trimmed"
   reset
-  tran 50p 300n
+  tran 50p 160n
   let icore = -@l.xdut.xlc.lseries[i]
-  meas tran restored avg icore from=285n to=300n
+  meas tran restored avg icore from=145n to=160n
   meas tran loaded when v(trim_done)=$threshold rise=1
   let restore_err = 100*abs(restored/$searched - 1)
   echo "restore_err_pct = $&restore_err"

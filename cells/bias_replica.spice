@@ -44,10 +44,10 @@ xrr8 rr7 rr8 gnd rppd w=2u l=2.8u
 xrr9 rr8 gnd gnd rppd w=10u l=1.35u   ; four line copies
 
 * comparator input filters
-* 1 kohm and 1 pF settle in 1 ns and absorb the latch's kickback.
+* 1 kohm and 2 pF (2 ns) absorb the latch's kickback and settle well inside a trial bit.
 xrfs es vsense gnd rppd w=0.5u l=1.7u
-xcfs vsense gnd cap_cmim w=25u l=25u
+xcfs vsense gnd cap_cmim w=36.5u l=36.5u
 xrfr iref vref gnd rppd w=0.5u l=1.7u
-xcfr vref gnd cap_cmim w=25u l=25u
+xcfr vref gnd cap_cmim w=36.5u l=36.5u
 
 .ends bias_replica

@@ -1,0 +1,107 @@
+# Rielna
+
+Rielna is a 60 GHz receive low-noise amplifier, delivered as a hard macro for the IHP SG13G2
+SiGe BiCMOS process. Two npn13G2 common-emitter stages are stacked on one 3 mA bias current
+(a current-reuse cascade). A MIM capacitor grounds the upper emitter for RF and a coupling
+capacitor carries the lower collector to the upper base, so the upper device amplifies as a
+second common emitter. The bias comes from an on-chip resistor and spreads with process, so the
+macro carries a production trim: a scaled replica of the stack, a 5-bit sink DAC at the bias
+mirror, a StrongARM comparator and a successive-approximation search in SystemVerilog.
+
+## Block diagram
+
+```
+ vcc_rf ──┬───────────────────── Lc ──┐
+          │                           Q2 ── Lo ── Cout ── rf_out
+ rf_in ─ Cin ─ Lg ─┬─ Q1 ── c1 ─ Cc ─ b2 ─┤
+                   │   │    └─ Ls ─ mid ── Q2 emitter, Cm to ground
+                   │   Le ─ RE ∥ CE
+                   S1 (Rstab + 60 GHz tank)            S2 from vb2
+          vb1 ─────┴── QD + RD ── RB ── vcc_rf      vb2: divider with two diodes
+           │
+           ├── trim DAC: 31 unit sinks and a half unit, hv cascode ── code[4:0] from the logic
+           └── replica QR1 + Rs (1/8 of the core) ── vsense ─┐
+                                                             comparator ── SAR logic
+ iref ── Rref = 4 Rs ───────────────────────────── vref ────┘
+```
+
+The lines (Lg, Le, Ls, Lc, Lo and the two tank lines) are lumped models with a Q of 15 outside
+the macro. Everything else is the kit's devices.
+
+## Results
+
+All figures below are from the schematic (transistors with estimated wire loads), because the
+macro is not drawn yet. They were made by `signoff run signoff/rielna.toml` on these sources and
+copied from its `build/signoff/rielna/spec/table.md`. Worst is over the four corners (tt, slow_cold,
+slow_hot, fast_cold), both temperature ends where the row asks for them, and 20 mismatch seeds
+where the row has samples.
+
+| figure | limit | tt | worst | where |
+|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 14.6 dB | 11.0 dB | slow_hot |
+| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.4 dB | 4.4 dB | slow_hot |
+| S11, 58 to 62 GHz | at most -8 dB | -20.2 dB | -13.1 dB | fast_cold |
+| S11, 57 to 64 GHz (stretch) | at most -10 dB | -16.4 dB | -10.4 dB | fast_cold |
+| least K, 1 to 120 GHz | above 1 | 1.66 | 1.25 | fast_cold |
+| least B1, 1 to 120 GHz | above 0 | 0.25 | 0.23 | slow_hot |
+| least K and B1 at code 0, vdd_lo off | above 1, above 0 | 1.69, 0.25 | 1.32, 0.23 | fast_cold, slow_hot |
+| largest Vce of Q1 and Q2 | at most 1.6 V | 1.11 V | 1.33 V | fast_cold, 85 C |
+| least Vce above the fT knee | at least 0 V | 0.65 V | 0.41 V | slow_cold, 85 C |
+| largest Vce, untrimmed states | at most 1.6 V | 1.12 V | 1.33 V | fast_cold, 85 C |
+| largest lv NMOS Vds in the DAC | at most 1.32 V | 0.77 V | 0.87 V | fast_cold, -20 C |
+| power, both rails, after the search | at most 18 mW | 10.4 mW | | tt only |
+| core current error after the search | at most 7% | 2.7% | 3.2% | fast_cold, seed 5 |
+| search length | at most 20 cycles | 18 | 18 | every run |
+| core current error before the search (reported) | none | -3.3% to 3.9% | -24.2% to 27.1% | slow_cold, fast_cold |
+| final code | 2 to 29 | 15 to 17 | 4 to 22 | slow_cold, fast_cold |
+| trim_fail with no tester current | raised | raised | | tt only |
+| core current after power cycle and trim_load | within 7% | 0.23% | | tt only |
+| trim_fail, fast process at 2.75 V and 85 C | low | | low in 20 seeds | fast_cold, 85 C |
+| stored code held over supply and temperature | within 7% | 4.1% | 21.9% (pending) | fast_cold, 85 C |
+| 60 GHz burst gain, whole circuit | at least 10 dB | 14.3 dB | 10.7 dB | slow_hot |
+| output before the burst | at most -60 dBm | -121.8 dBm | -121.8 dBm | tt |
+| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.94 mV | | tt only |
+| logic testbench failures | 0 | 0 | | no corner |
+| logic outputs unknown after reset | 0 | 0 | | no corner |
+
+The Verilog-A model, the OpenROAD flow of the logic and the drawn macro are not built yet, so
+their rows stand in `signoff/pending` with the stored-code row.
+
+## Quick start
+
+On a machine with the tools listed below, from the repository's root:
+
+    make setup
+    make check
+
+`make setup` installs the Python packages that the measurement code imports (scikit-rf and
+pytest, from `requirements.txt`). `make check` builds the trim logic for ngspice's d_cosim,
+runs the pytest suite, and then runs `signoff run` on every configuration in `signoff/`. CI
+runs the same two commands in `.ci/run`, which also installs the system packages and prints
+`signoff/pending` at the end.
+
+While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: it runs the benches at every corner and mismatch seed and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
+| ngspice 45 with XSPICE | every circuit simulation, with d_cosim for the logic |
+| Verilator 5 | the logic testbench and the cosimulated logic (through `ngspice vlnggen`) |
+| Icarus Verilog 13 | the logic's reset test |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
+| Python 3.11, numpy, scikit-rf, pytest | the RF measurement code `rfmeas/` and its tests |
+| make, patch | the build, and the planted faults that `signoff` applies |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one block a file: `lna_core`, `bias_replica`, `trim_dac`, `comparator`, the macro `rielna_macro`, the top `rielna`, the lumped `line` and the estimated wire loads |
+| `rtl/` | `trim_sar.sv` and the cosimulated top `trim_sar_cosim.sv` |
+| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `function` and `comparator` |
+| `rfmeas/` | Touchstone and `.noise` readers, S21, S11, K, B1 and NF at 290 K |
+| `tests/` | pytest cases, the logic testbenches and the planted faults |
+| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `doc/` | the design review, the design failures, and pages on the logic, the comparator and the measurements |
