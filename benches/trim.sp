@@ -14,7 +14,6 @@ rload rf_out 0 50
 vflag restore_flag 0 {restore}
 vrail rail_ref 0 {vdd_lo/2}
 
-
 .save @l.xdut.xlc.lseries[i] trim_done trim_fail cd0 cd1 cd2 cd3 cd4 half_d start_pad restore_flag rail_ref
 
 .control

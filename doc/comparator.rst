@@ -18,8 +18,8 @@ When ``strobe`` rises, a weak tail switch (2 um by 0.5 um) turns on first. The i
 (40 um by 0.5 um each) integrates its current difference onto the mid nodes while it sits near weak
 inversion, which gives a high gain before the cross-coupled PMOS start to conduct. This gain is what
 divides down the offset of the cross-coupled pairs. When both mid nodes reach about 0.7 V, a NAND of
-``strobe`` and the two mid nodes drives ``boost`` low, which turns on a second, strong tail switch, and
-the latch regenerates at full current. Skewed inverters on the latch nodes set or clear the SR latch.
+``strobe`` and the two mid nodes switches and, through two inverters, drives ``boost`` low. This turns
+on a second, strong tail switch, and the latch regenerates at full current. Skewed inverters on the latch nodes set or clear the SR latch.
 Their threshold is well above the common-mode rise of both latch nodes, which keeps the two latch
 inputs from being asserted together while both latch nodes rise.
 
@@ -100,19 +100,19 @@ The figures below come from the schematic, with the commands above.
 =========================== ======= ========= ======== =========
 Figure                      tt      slow_cold slow_hot fast_cold
 =========================== ======= ========= ======== =========
-``offset_mv``               -0.03   -0.13     -0.13    FC_OFF
-``decision_ns``             2.21    3.04      3.31     FC_DEC
+``offset_mv``               -0.03   -0.13     -0.13    0.07
+``decision_ns``             2.21    3.04      3.31     1.56
 ``decision_overdrive_mv``   1.00    1.00      1.00     1.00
-``kick_mv``                 19.3    14.6      14.6     FC_KICK
-``kick_residual_mv``        0.28    0.23      0.27     FC_RES
+``kick_mv``                 19.3    14.6      14.6     26.0
+``kick_residual_mv``        0.28    0.23      0.27     0.31
 ``polarity_errors``         0       0         0        0
-``idle_ua``                 0.0023  0.00024   0.0022   FC_IDLE
-offset sigma, 20 samples    0.94    0.69      0.83     FC_SIGMA
+``idle_ua``                 0.0023  0.00024   0.0022   0.0067
+offset sigma, 20 samples    0.94    0.69      0.83     1.16
 =========================== ======= ========= ======== =========
 
-In the 20 samples at tt, ``offset_mv`` runs from -1.73 to 1.87 mV, ``decision_ns`` stays between
-2.19 and 2.23 ns, and ``polarity_errors`` is 0 in every sample. The same holds at the other
-corners, with ``decision_ns`` at most 3.34 ns.
+In the 20 samples at tt, ``offset_mv`` has a mean of 0.13 mV and runs from -1.73 to 1.87 mV.
+``decision_ns`` stays between 2.19 and 2.23 ns, and ``polarity_errors`` is 0 in every sample. At the
+other corners every sample also reads 0 ``polarity_errors``, and ``decision_ns`` stays below 3.35 ns.
 
 Limitations
 -----------
@@ -120,10 +120,10 @@ Limitations
 The testbench times the decision at a common mode of 0.30 V. At 0.45 V with ideal input sources the
 decision at slow_hot takes about 3.6 ns, still inside the 5 ns target.
 
-The figures come from the filter of 2 pF that the testbench uses. The same testbench with 1 pF
-filters, and with the strobe pattern of the search (high for 10 ns of every 30 ns), read offsets
-within 0.2 mV of zero at tt, but those variants are not part of the testbench and were run at tt and
-the three other corners only without mismatch.
+The figures come from the 2 pF filters of the testbench. Copies of the testbench with 1 pF filters
+or with the strobe pattern of the search (high for 10 ns of every 30 ns) read offsets within 0.15 mV
+of zero. They were run without mismatch, the 1 pF copy at all four corners and the strobe-pattern
+copy at tt, and they are not part of the project.
 
 The offset sigma is estimated from 20 samples and is uncertain by about 16 % on its own. The input
 pair and the cross-coupled pairs contribute about equally to it. A weaker first tail or larger

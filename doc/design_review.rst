@@ -42,9 +42,11 @@ that now covers it. The sign-off rows named here are in
      - The DAC range and LSB could not cover the 1.9 : 1 bias spread, and
        slow_cold sat at code 0.
      - high
-     - LSB about 2.5% of the target at slow_cold and 4.2% at fast_cold from a
-       reference fed from vcc_rf through rppd. RB (2.28 kohm) puts the
-       searched code at 3 to 5 at slow_cold and 23 to 25 at fast_cold.
+     - The unit sinks mirror a reference fed from vcc_rf through rppd, and
+       one LSB moves the core current by 1.7% to 2.1% at slow_cold and
+       3.8% to 4.0% at fast_cold (``headroom`` lsb_pct). RB (2.09 kohm)
+       puts the nominal searched code at 6 to 8 at slow_cold and 22 to 24
+       at fast_cold, over both temperature ends.
      - Own row ``trim_code_range`` (code 2 to 29 at every corner, 20 seeds),
        beside ``trim_error`` and ``pretrim_spread``.
    * - R4
@@ -103,7 +105,8 @@ that now covers it. The sign-off rows named here are in
      - A fast part trimmed at 2.75 V and 85 C needs more sink current than
        at -20 C and could end on 11111.
      - medium
-     - Held for the plan's centring. The RB chosen here leaves the fast part
-       at code 23 at -20 C and 25 at 85 C, four codes from the rail.
+     - Held for the plan's centring. The unit sink was widened by 20% and
+       RB recentred, which leaves the nominal fast part at code 22 at -20 C
+       and 24 at 85 C, seven codes from the rail.
      - Own row ``trim_fast_hot`` (fast_cold process at 85 C, 20 seeds, must
        end with trim_fail low), and ``headroom`` code at fast_cold at 85 C.

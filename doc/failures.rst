@@ -36,16 +36,19 @@ The knee search printed nothing
 
 A comparison in ``let`` wrote a file
    ``let x = a > b`` in a ``.control`` block is output redirection, not a
-   comparison. The benches use ``gt``.
+   comparison. In the comparator's first testbench every decision read
+   inverted, because ``let decision = level > half`` wrote a file named
+   ``half``. The benches use ``gt`` in ``let``.
 
 trim_fail printed four numbers
    A ``let`` vector had the same name as a digital net of the logic, so the
    flag was read from the event data. Digital nets now start with ``dig_``.
 
-slow_cold searched down to code 0
-   With RB at 2.5 kohm the slow corner needed no sink current at all. RB is
-   2.28 kohm, which puts the searched code at 3 to 5 at slow_cold and 23 to
-   25 at fast_cold (``headroom`` at both temperature ends).
+slow_cold searched down to the rail
+   With RB at 2.5 kohm the slow corner needed no sink current at all and
+   searched to code 0. At 2.28 kohm the nominal code was 3, but one of 20
+   seeds still ended on code 1. The unit sink was then widened by 20% and RB
+   set to 2.09 kohm, which puts the codes of all 80 seeds between 4 and 22.
 
 A trim run took three minutes
    About 200 PSP devices (one switch and one cascode for every DAC unit,
@@ -54,6 +57,31 @@ A trim run took three minutes
    cascode above its own unit sources, the static stored-code inputs have
    no buffer, the run is 300 ns, and the transient benches use
    ``reltol=1e-3``. A run takes about 40 s.
+
+The first comparator read 8 to 12 mV wrong at fast_cold
+   In the whole trim loop at fast_cold, seed 17 ended 8.3% low because two
+   decisions came out high at -7.6 mV and -12.4 mV. Each strobe kicked the
+   sense and reference nodes by about 13 mV, and the two nodes have
+   different source networks, so the kick read as offset. A 2 pF filter in
+   place of 0.94 pF halved the kick but left both decisions wrong. The
+   comparator now integrates on a weak tail before a strong one
+   regenerates, with cancelling devices on each input, and the filters
+   stay at 2 pF. The worst trim error over 80 seeds fell to 3.2%.
+
+The comparator's SR latch started metastable
+   ``.nodeset v(out)=0`` did not keep the operating point off the latch's
+   metastable point (both outputs at 0.585 V with 29 uA through the latch).
+   The testbench sets ``.ic v(out)=0`` instead.
+
+The comparator's input pair doubled its offset in strong inversion
+   The kit's 2 nm length mismatch is absolute, not scaled with area, so a
+   pair in strong inversion read 1.35 mV of offset sigma where the same
+   device near weak inversion reads 0.74 mV. A weak first tail keeps the
+   pair near weak inversion while it integrates.
+
+The comparator's strong tail stayed on through reset
+   A NAND of the two drain nodes alone held the strong tail on and fought
+   the reset switches. Strobe is now the NAND's third input.
 
 The logic bench missed an early strobe
    Its settling check stamped ``$realtime`` in an ``always @(code or half)``

@@ -57,10 +57,12 @@ where the row has samples.
 | trim_fail with no tester current | raised | raised | | tt only |
 | core current after power cycle and trim_load | within 7% | 0.23% | | tt only |
 | trim_fail, fast process at 2.75 V and 85 C | low | | low in 20 seeds | fast_cold, 85 C |
-| stored code held over supply and temperature | within 7% | 4.1% | 21.9% (pending) | fast_cold, 85 C |
+| stored code held over supply and temperature | within 7% | 2.8% to 4.1% | 21.9% (pending) | fast_cold, 85 C |
 | 60 GHz burst gain, whole circuit | at least 10 dB | 14.3 dB | 10.7 dB | slow_hot |
 | output before the burst | at most -60 dBm | -121.8 dBm | -121.8 dBm | tt |
 | comparator offset sigma, 20 seeds | at most 1.5 mV | 0.94 mV | | tt only |
+| comparator decision, 1 mV overdrive | at most 5 ns | 2.2 ns | 3.3 ns | slow_hot |
+| comparator polarity errors | 0 | 0 | 0 | every corner |
 | logic testbench failures | 0 | 0 | | no corner |
 | logic outputs unknown after reset | 0 | 0 | | no corner |
 
