@@ -10,16 +10,18 @@ Input went negative near 40 GHz in the first core cut
    +0.1 dB at 40 GHz and K fell to -0.14. CE was raised to 3.75 pF, which
    puts the resonance near 13 GHz where the stabilising feeds act, and
    rppd resistors across Ls (1.2 kohm) and Lc (0.9 kohm) lower the Q near
-   45 GHz.
+   45 GHz. The figures come from ngspice S-parameter runs of the core at tt,
+   outside the project's benches.
 
 B1 touched zero at 1 GHz
    Cout opens at low frequency, so the output reflected fully and B1 read
-   0.000. A 1.5 kohm rppd from rf_out to ground now terminates the port
+   0.000 in the same S-parameter runs. A 1.5 kohm rppd from rf_out to ground now terminates the port
    there (B1 at least 0.23) and costs about 0.1 dB at 60 GHz.
 
 Tuning at the typical corner alone broke the fast and slow corners
    The first tuning gave 15.1 dB at tt but 19.6 dB with K = 0.83 at
-   fast_cold and 10.6 dB at slow_hot. The values are now tuned at tt,
+   fast_cold and 10.6 dB at slow_hot, in S-parameter runs of the core at
+   each corner with the bias set for 3 mA. The values are now tuned at tt,
    slow_hot and fast_cold together, which costs about 1 dB at tt.
 
 The stored-code figure read zero
@@ -46,27 +48,31 @@ trim_fail printed four numbers
 
 slow_cold searched down to the rail
    With RB at 2.5 kohm the slow corner needed no sink current at all and
-   searched to code 0. At 2.28 kohm the nominal code was 3, but one of 20
-   seeds still ended on code 1. The unit sink was then widened by 20% and RB
-   set to 2.09 kohm, which puts the codes of all 80 seeds between 4 and 22.
+   searched to code 0 (``headroom``). At 2.28 kohm the nominal code was 3,
+   but one of 20 seeds still ended on code 1 (``trim`` at slow_cold, run
+   with ``signoff sim``). The unit sink was then widened by 20% and RB
+   set to 2.09 kohm, which puts the codes of all 80 seeds between 4 and 22
+   in the CI run.
 
 A trim run took three minutes
    About 200 PSP devices (one switch and one cascode for every DAC unit,
    and buffers on static inputs) with ``reltol=1e-4`` needed 28,000 time
-   points and three minutes. Each DAC group now shares one switch and one
+   points and three minutes (ngspice's ``rusage`` of one tt run). Each DAC group now shares one switch and one
    cascode above its own unit sources, the static stored-code inputs have
    no buffer, the run is 300 ns, and the transient benches use
    ``reltol=1e-3``. A run takes about 40 s.
 
 The first comparator read 8 to 12 mV wrong at fast_cold
-   In the whole trim loop at fast_cold, seed 17 ended 8.3% low because two
-   decisions came out high at -7.6 mV and -12.4 mV. Each strobe kicked the
+   In the whole trim loop at fast_cold (``signoff sim`` of ``trim``), seed 17
+   ended 8.3% low because two decisions came out high at -7.6 mV and
+   -12.4 mV, read from a copy of that run with the strobe times measured. Each strobe kicked the
    sense and reference nodes by about 13 mV, and the two nodes have
    different source networks, so the kick read as offset. A 2 pF filter in
    place of 0.94 pF halved the kick but left both decisions wrong. The
    comparator now integrates on a weak tail before a strong one
    regenerates, with cancelling devices on each input, and the filters
-   stay at 2 pF. The worst trim error over 80 seeds fell to 3.2%.
+   stay at 2 pF. The worst trim error over 80 seeds fell to 3.2% in the CI
+   run.
 
 The comparator's SR latch started metastable
    ``.nodeset v(out)=0`` did not keep the operating point off the latch's
@@ -76,7 +82,8 @@ The comparator's SR latch started metastable
 The comparator's input pair doubled its offset in strong inversion
    The kit's 2 nm length mismatch is absolute, not scaled with area, so a
    pair in strong inversion read 1.35 mV of offset sigma where the same
-   device near weak inversion reads 0.74 mV. A weak first tail keeps the
+   device near weak inversion reads 0.74 mV, in variants of the comparator
+   testbench outside the project. A weak first tail keeps the
    pair near weak inversion while it integrates.
 
 The comparator's strong tail stayed on through reset
