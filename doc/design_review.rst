@@ -24,7 +24,7 @@ that now covers it. The sign-off rows named here are in
      - high
      - Each base is fed through a stabilising branch, Rstab in series with a
        line-and-MIM tank resonant at 60 GHz. CE is 3.75 pF, which moves the
-       Le-CE resonance down to about 13 GHz, and resistors across Ls and Lc
+       Le-CE resonance down to about 13 GHz by hand arithmetic, and resistors across Ls and Lc
        lower the interstage and load Q near 45 GHz.
      - ``rf`` k_min, b1_min (1 to 120 GHz in 0.5 GHz steps) at every
        corner, k_min_code0 and b1_min_code0, and ``function`` quiet_out_dbm

@@ -8,7 +8,7 @@ Input went negative near 40 GHz in the first core cut
    Le-CE resonance near 27 GHz, and Q1's collector-base capacitance against
    an inductive interstage added more negative resistance. S11 reached
    +0.1 dB at 40 GHz and K fell to -0.14. CE was raised to 3.75 pF, which
-   puts the resonance near 13 GHz where the stabilising feeds act, and
+   puts the resonance near 13 GHz (by hand) where the stabilising feeds act, and
    rppd resistors across Ls (1.2 kohm) and Lc (0.9 kohm) lower the Q near
    45 GHz. The figures come from ngspice S-parameter runs of the core at tt,
    outside the project's benches.
@@ -16,13 +16,14 @@ Input went negative near 40 GHz in the first core cut
 B1 touched zero at 1 GHz
    Cout opens at low frequency, so the output reflected fully and B1 read
    0.000 in the same S-parameter runs. A 1.5 kohm rppd from rf_out to ground now terminates the port
-   there (B1 at least 0.23) and costs about 0.1 dB at 60 GHz.
+   there (B1 at least 0.23 in the CI run) and costs about 0.1 dB at 60 GHz in
+   the S-parameter runs of the core.
 
 Tuning at the typical corner alone broke the fast and slow corners
    The first tuning gave 15.1 dB at tt but 19.6 dB with K = 0.83 at
    fast_cold and 10.6 dB at slow_hot, in S-parameter runs of the core at
    each corner with the bias set for 3 mA. The values are now tuned at tt,
-   slow_hot and fast_cold together, which costs about 1 dB at tt.
+   slow_hot and fast_cold together, which cost about 1 dB at tt in those runs.
 
 The stored-code figure read zero
    The ``headroom`` bench searched "at 2.5 V and 27 C" with ``alter`` and
@@ -60,7 +61,8 @@ A trim run took three minutes
    points and three minutes (ngspice's ``rusage`` of one tt run). Each DAC group now shares one switch and one
    cascode above its own unit sources, the static stored-code inputs have
    no buffer, the run is 300 ns, and the transient benches use
-   ``reltol=1e-3``. A run takes about 40 s.
+   ``reltol=1e-3``. A run takes about 40 s (run folder times of
+   ``signoff sim`` of ``trim`` at fast_cold).
 
 The first comparator read 8 to 12 mV wrong at fast_cold
    In the whole trim loop at fast_cold (``signoff sim`` of ``trim``), seed 17

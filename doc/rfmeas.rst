@@ -98,7 +98,8 @@ ngspice 45 a resistor's instance ``temp=`` sets its noise temperature to TNOM pl
 the run temperature and pass 290 K.
 
 A matched attenuator of loss L at temperature T reads F = 1 + (L - 1) T / T0. The half-power attenuator
-of the test cases therefore reads 3.01 dB at 290 K and 3.49 dB at 85 C.
+of the test cases therefore reads 3.01 dB at 290 K and 3.49 dB at 85 C, which
+``python3 -m pytest tests`` checks against the ngspice runs of the cases.
 
 Failures
 --------
