@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= rf
 CORNER ?= tt
 
-.PHONY: all setup cosim test check sim clean
+.PHONY: all setup cosim test check sim crossings clean
 
 all: cosim
 
@@ -33,6 +33,15 @@ check: all test
 # Run one bench at one corner while designing
 sim: all
 	signoff sim signoff/rielna.toml $(BENCH) --corner $(CORNER)
+
+# Run each block's shortest bench at the crossings of supply, temperature and
+# process, once and outside CI
+CROSSINGS := slow_cold_high,fast_hot_low,slow_bcs_hot,fast_wcs_cold
+CROSSING_BENCHES := reference reference_loop rf headroom settle comparator function trim
+
+crossings: all
+	signoff sim -j 8 signoff/crossings/rielna_crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build

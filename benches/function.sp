@@ -3,7 +3,7 @@ Rielna function
 .include $ROOT/cells/rielna.spice
 .include $ROOT/benches/whole_circuit.inc
 
-.param iref_val=94.05u tramp=20n
+.param iref_val=94.5u tramp=20n
 .param codein4=0 codein3=0 codein2=0 codein1=0 codein0=0 loadat=0
 .param burst_dbm=-40 tburst=300n
 

@@ -3,15 +3,15 @@ Rielna headroom
 .include $ROOT/cells/rielna.spice
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0 half=0 vlo_on=1
-.param iref_val=94.05u ifix=375u vfix=1.5 vsupply=vdd
+.param iref_val=94.5u ifix=375u vfix=1.5 vsupply=vdd
 
-* supplies through bond wires
+* supplies through the bond wires' resistance
+* Their inductance rings against the on-chip decoupling during optran's
+* ramp and stopped it at fast_cold and 85 C. A DC bench does not need it.
 vsup sup 0 {vsupply}
-lbw sup sup_r 1n
-rbw sup_r vcc_rf 0.5
+rbw sup vcc_rf 0.5
 vsuplo suplo 0 {vdd_lo*vlo_on}
-lbwlo suplo suplo_r 1n
-rbwlo suplo_r vdd_lo 0.5
+rbwlo suplo vdd_lo 0.5
 vvddref vddref 0 {vdd}
 
 * 50 ohm ports
@@ -19,7 +19,10 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 * tester reference current
-iiref 0 iref {iref_val}
+* optran leaves an independent current source at a tenth of its value, so
+* each DC current here is a transconductance from a 1 V source.
+vunit unit 0 1
+giref 0 iref unit 0 {iref_val}
 rtester iref 0 1meg
 ctester iref 0 2p
 
@@ -35,17 +38,28 @@ vstb stb 0 0
 xdut rf_in rf_out vcc_rf vdd_lo 0 iref cd0 cd1 cd2 cd3 cd4 cdh stb cmp rielna
 
 * fT fixture, one finger at the core's own current density
-* The collector follows the emitter through efix, so vfix is Vce.
-lfixb 0 fb 1
+* The collector follows the emitter through efix, so vfix is Vce. A 10 kohm
+* base return and a 100 pF emitter bypass settle inside the supply ramp of
+* optran, where a choke left the base floating at fast_cold and 85 C. The
+* return takes a few percent of the AC base current at 20 GHz, the same at
+* every Vce, so the knee, a ratio of two fT readings, does not move.
+rfixb 0 fb 10k
 ifixac 0 fb dc 0 ac 1
-ifixe fe 0 {ifix}
-cfixe fe 0 1
+gfixe fe 0 unit 0 {ifix}
+cfixe fe 0 100p
 efix fc fcx fe 0 1
 vfixce fcx 0 {vfix}
 xqfix fc fb fe 0 npn13G2
 
 .control
 set num_threads=1
+* Take every operating point from a supply ramp of 500 ns held to 1 us,
+* repeated after each reset. Newton's method alone finds no operating point
+* with the self-biased reference and the core's self-heating together, and
+* the ramp at reltol=1e-4 takes three times as long for the same vsense.
+* Shorter ramps failed with 'timestep too small' at fast_cold and 85 C.
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 set tcorner = $temp
 op
 let supply = v(vddref)
@@ -71,6 +85,8 @@ repeat 5
   alterparam code0=$&bit0
   alterparam half=0
   reset
+  option reltol=1e-3 method=gear
+  optran 1 0 0 10n 1u 500n
   option temp=$searchtemp
   op
   if v(xdut.vsense) > v(xdut.vref)
@@ -93,6 +109,8 @@ alterparam code1=$&bit1
 alterparam code0=$&bit0
 alterparam half=1
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$searchtemp
 op
 
@@ -102,6 +120,8 @@ set icore_room = "$&current"
 * that code held at the corner
 alterparam vsupply=$vcorner
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$tcorner
 op
 let stored_err = 100*abs(-1000*@l.xdut.xlc.lseries[i]/$icore_room - 1)
@@ -126,6 +146,8 @@ repeat 5
   alterparam code0=$&bit0
   alterparam half=0
   reset
+  option reltol=1e-3 method=gear
+  optran 1 0 0 10n 1u 500n
   option temp=$searchtemp
   op
   if v(xdut.vsense) > v(xdut.vref)
@@ -148,6 +170,8 @@ alterparam code1=$&bit1
 alterparam code0=$&bit0
 alterparam half=1
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$searchtemp
 op
 
@@ -160,9 +184,9 @@ let vcehigh = vce1
 if vce2 > vce1
   let vcehigh = vce2
 end
-let vb1 = v(xdut.xmacro.vb1)
+let vb1 = v(xdut.vb1)
 set dacvds = 0
-foreach unit 0 1 2 3 4 h
+foreach unit 0 1 2 3 4 h r
   let switchvds = v(xdut.xmacro.xdac.w$unit) - v(xdut.xmacro.xdac.s$unit)
   let sourcevds = v(xdut.xmacro.xdac.s$unit)
   if switchvds > $dacvds
@@ -170,6 +194,12 @@ foreach unit 0 1 2 3 4 h
   end
   if sourcevds > $dacvds
     set dacvds = "$&sourcevds"
+  end
+end
+foreach unit 0 1 2 3 4 h
+  let dumpvds = v(xdut.xmacro.xdac.z$unit) - v(xdut.xmacro.xdac.s$unit)
+  if dumpvds > $dacvds
+    set dacvds = "$&dumpvds"
   end
 end
 echo "vce1_v = $&vce1"
@@ -201,6 +231,8 @@ alterparam code2=$&bit2
 alterparam code1=$&bit1
 alterparam code0=$&bit0
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$tcorner
 op
 let lsb = 100*abs($ifixval + 1000*@l.xdut.xlc.lseries[i])/3
@@ -211,6 +243,8 @@ let fingercurrent = $ifixval/8000
 alterparam ifix=$&fingercurrent
 alterparam vfix=1.5
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$tcorner
 ac lin 1 20e9 20e9
 let ftref = 20e9*mag(i(vfixce))
@@ -222,6 +256,8 @@ repeat 12
   set trialvce = "$&middle"
   alterparam vfix=$trialvce
   reset
+  option reltol=1e-3 method=gear
+  optran 1 0 0 10n 1u 500n
   option temp=$tcorner
   ac lin 1 20e9 20e9
   let ft = 20e9*mag(i(vfixce))
@@ -244,6 +280,8 @@ alterparam code1=0
 alterparam code0=0
 alterparam half=0
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$tcorner
 op
 let vce1 = v(xdut.c1) - v(xdut.e1)
@@ -252,9 +290,9 @@ let vcehigh = vce1
 if vce2 > vce1
   let vcehigh = vce2
 end
-let vb1 = v(xdut.xmacro.vb1)
+let vb1 = v(xdut.vb1)
 set dacvds = 0
-foreach unit 0 1 2 3 4 h
+foreach unit 0 1 2 3 4 h r
   let switchvds = v(xdut.xmacro.xdac.w$unit) - v(xdut.xmacro.xdac.s$unit)
   let sourcevds = v(xdut.xmacro.xdac.s$unit)
   if switchvds > $dacvds
@@ -262,6 +300,12 @@ foreach unit 0 1 2 3 4 h
   end
   if sourcevds > $dacvds
     set dacvds = "$&sourcevds"
+  end
+end
+foreach unit 0 1 2 3 4 h
+  let dumpvds = v(xdut.xmacro.xdac.z$unit) - v(xdut.xmacro.xdac.s$unit)
+  if dumpvds > $dacvds
+    set dacvds = "$&dumpvds"
   end
 end
 set vcemax_reset = "$&vcehigh"
@@ -279,6 +323,8 @@ end
 alterparam code4=0
 alterparam vlo_on=0
 reset
+option reltol=1e-3 method=gear
+optran 1 0 0 10n 1u 500n
 option temp=$tcorner
 op
 let vce1 = v(xdut.c1) - v(xdut.e1)
@@ -287,9 +333,9 @@ let vcehigh = vce1
 if vce2 > vce1
   let vcehigh = vce2
 end
-let vb1 = v(xdut.xmacro.vb1)
+let vb1 = v(xdut.vb1)
 set dacvds = 0
-foreach unit 0 1 2 3 4 h
+foreach unit 0 1 2 3 4 h r
   let switchvds = v(xdut.xmacro.xdac.w$unit) - v(xdut.xmacro.xdac.s$unit)
   let sourcevds = v(xdut.xmacro.xdac.s$unit)
   if switchvds > $dacvds
@@ -297,6 +343,12 @@ foreach unit 0 1 2 3 4 h
   end
   if sourcevds > $dacvds
     set dacvds = "$&sourcevds"
+  end
+end
+foreach unit 0 1 2 3 4 h
+  let dumpvds = v(xdut.xmacro.xdac.z$unit) - v(xdut.xmacro.xdac.s$unit)
+  if dumpvds > $dacvds
+    set dacvds = "$&dumpvds"
   end
 end
 if vcehigh > $vcemax

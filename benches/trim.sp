@@ -3,7 +3,7 @@ Rielna trim
 .include $ROOT/cells/rielna.spice
 .include $ROOT/benches/whole_circuit.inc
 
-.param iref_val=94.05u tramp=20n restore=0
+.param iref_val=94.5u tramp=20n restore=0
 .param codein4=0 codein3=0 codein2=0 codein1=0 codein0=0 loadat=0
 
 * 50 ohm ports

@@ -3,8 +3,8 @@
 .subckt bias_replica vcc_rf vb1 vb2 vsense vref iref gnd
 
 * bias mirror
-* RB sets the untrimmed current, and the DAC sinks its excess at vb1.
-xrb vcc_rf vb1 gnd rppd w=1u l=7.83u   ; 2.09 kohm
+* ibias from the bias reference flows into vb1, and the DAC sinks its
+* excess there.
 xqd vb1 vb1 ed gnd npn13G2   ; same unit as QR1 and each Q1 finger
 xrd1 ed rd1 gnd rppd w=2u l=2.8u   ; RD = Rs, two array units and the line copy
 xrd2 rd1 rd2 gnd rppd w=2u l=2.8u

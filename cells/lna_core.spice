@@ -3,18 +3,18 @@
 .subckt lna_core rf_in g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 rf_out vb1 vb2 vcc_rf gnd
 
 * input
-xcin rf_in g1 cap_cmim w=5.65u l=5.65u   ; DC block, part of the input match with Lg
+xcin rf_in g1 cap_cmim w=5.8u l=5.8u   ; 51 fF, DC block and part of the input match with Lg
 
 * stabilising feed S1
 * Rstab holds Q1's base positive below 30 GHz, where the RE-CE emitter is
 * capacitive. The tank (Ct1 with the outside line Lt1) resonates at 60 GHz,
 * where the branch is well above 1 kohm and costs little noise.
-xrst1 vb1 t1 gnd rppd w=1u l=3.47u   ; 968 ohm
-xct1 t1 b1 cap_cmim w=6.13u l=6.13u   ; resonates Lt1 at 60 GHz
-xcb1 vb1 gnd cap_cmim w=30u l=30u   ; RF ground of the feed
+xrst1 vb1 t1 gnd rppd w=1u l=3.47u   ; 968 ohm, copied eight times in the replica feed
+xct1 t1 b1 cap_cmim w=5.38u l=5.38u   ; 44 fF, resonates Lt1 at 60 GHz
+xcb1 vb1 gnd cap_cmim w=30u l=30u   ; 1.35 pF, RF ground of the feed
 
 * first stage, eight fingers in a row
-xq1_0 c1 b1 e1 gnd npn13G2   ; 0.375 mA each, near the fT knee of current
+xq1_0 c1 b1 e1 gnd npn13G2   ; 0.375 mA each, at the replica's current density
 xq1_1 c1 b1 e1 gnd npn13G2
 xq1_2 c1 b1 e1 gnd npn13G2
 xq1_3 c1 b1 e1 gnd npn13G2
@@ -26,24 +26,31 @@ xq1_7 c1 b1 e1 gnd npn13G2
 * emitter DC network below Le
 * Four array units in parallel drop 0.30 V at 3 mA, which divides the HBT
 * area mismatch by about 12. CE keeps RE out of the 60 GHz path.
-xre0 edc gnd gnd rppd w=2u l=2.8u
+xre0 edc gnd gnd rppd w=2u l=2.8u   ; four units make RE, matched to Rs and Rref
 xre1 edc gnd gnd rppd w=2u l=2.8u
 xre2 edc gnd gnd rppd w=2u l=2.8u
 xre3 edc gnd gnd rppd w=2u l=2.8u
-xce edc gnd cap_cmim w=50.00u l=50.00u   ; 3.75 pF
+* One 3.75 pF plate leaves the fast_cold input at |S11| = 0.9997 near 6 GHz
+* at code 0 with vdd_lo off, so CE is two plates.
+xce0 edc gnd cap_cmim w=50u l=50u   ; 3.75 pF each, Le-CE resonance near 8 GHz
+xce1 edc gnd cap_cmim w=50u l=50u
 
 * interstage
-xrls c1 mid gnd rppd w=0.5u l=2.06u   ; 1199 ohm across Ls, lowers the Q that sets K near 45 GHz
-xcm mid gnd cap_cmim w=40u l=40u   ; AC ground of Q2's emitter
-xcc c1 b2 cap_cmim w=8.00u l=8.00u   ; carries c1 to Q2's base
+* Lc tunes out Q2's output capacitance, so Q2's base resistance
+* at 60 GHz falls from about +5 ohm at slow_hot to -2 ohm at fast_cold.
+* Rls and Rlc damp that to keep K above 1.2 at fast_cold, which is what
+* limits the gain at slow_hot.
+xrls c1 mid gnd rppd w=0.5u l=2.04u   ; 1.19 kohm across Ls, lowers the Q that sets K near 54 GHz
+xcm mid gnd cap_cmim w=35.5u l=35.5u   ; 1.9 pF, AC ground of Q2's emitter
+xcc c1 b2 cap_cmim w=8.00u l=8.00u   ; 97 fF, with Q2's input a tapped match from c1
 
 * stabilising feed S2
-xrst2 vb2 t2 gnd rppd w=1u l=0.72u   ; 257 ohm
-xct2 t2 b2 cap_cmim w=5.12u l=5.12u
-xcb2 vb2 gnd cap_cmim w=30u l=30u
+xrst2 vb2 t2 gnd rppd w=1u l=0.72u   ; 257 ohm, copied eight times in the replica feed
+xct2 t2 b2 cap_cmim w=4.92u l=4.92u   ; 37 fF, resonates Lt2 near 67 GHz, above the band
+xcb2 vb2 gnd cap_cmim w=30u l=30u   ; 1.35 pF, RF ground of the feed
 
 * second stage
-xq2_0 c2 b2 mid gnd npn13G2
+xq2_0 c2 b2 mid gnd npn13G2   ; same density as Q1, on the same current
 xq2_1 c2 b2 mid gnd npn13G2
 xq2_2 c2 b2 mid gnd npn13G2
 xq2_3 c2 b2 mid gnd npn13G2
@@ -53,12 +60,12 @@ xq2_6 c2 b2 mid gnd npn13G2
 xq2_7 c2 b2 mid gnd npn13G2
 
 * output
-xrlc c2 vcc_rf gnd rppd w=0.5u l=1.47u   ; 897 ohm across Lc
-xcout o2 rf_out cap_cmim w=4.38u l=4.38u
-xrout rf_out gnd gnd rppd w=0.5u l=2.65u   ; 1500 ohm keeps B1 above 0 where Cout opens
+xrlc c2 vcc_rf gnd rppd w=0.5u l=1.61u   ; 970 ohm across Lc
+xcout o2 rf_out cap_cmim w=4.85u l=4.85u   ; 36 fF, series arm of the output match with Lo
+xrout rf_out gnd gnd rppd w=0.5u l=4.62u   ; 2.5 kohm keeps B1 above 0 where Cout opens
 
 * supply decoupling
-xcd0 vcc_rf gnd cap_cmim w=50u l=50u
+xcd0 vcc_rf gnd cap_cmim w=50u l=50u   ; four of 3.75 pF hold vcc_rf behind the bond wire
 xcd1 vcc_rf gnd cap_cmim w=50u l=50u
 xcd2 vcc_rf gnd cap_cmim w=50u l=50u
 xcd3 vcc_rf gnd cap_cmim w=50u l=50u

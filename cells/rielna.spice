@@ -4,16 +4,20 @@
 + code_d0 code_d1 code_d2 code_d3 code_d4 half_d strobe_d comp_d
 
 xmacro rf_in rf_out g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vsense vref iref
-+ d0 d1 d2 d3 d4 dh vcc_rf vdd_lo gnd rielna_macro
++ vb1 idac d0 d1 d2 d3 d4 dh vcc_rf vdd_lo gnd rielna_macro
+
+* bias reference, outside the macro
+xref vcc_rf vb1 idac gnd bias_reference
+xrefwires vb1 idac gnd wireloads_reference
 
 * lines outside the macro
-xlg g1 b1 line ind=132p
+xlg g1 b1 line ind=148p
 xlt1 t1 b1 line ind=150p
 xle e1 edc line ind=52p
-xls c1 mid line ind=121p
+xls c1 mid line ind=114p
 xlt2 t2 b2 line ind=150p
-xlc c2 vcc_rf line ind=91p
-xlo c2 o2 line ind=104p
+xlc c2 vcc_rf line ind=97p
+xlo c2 o2 line ind=86p
 
 * comparator
 xcmp vsense vref strobe cmp_out vdd_lo gnd comparator

@@ -20,3 +20,9 @@ cw_vb2 vb2 gnd 15f
 cw_vsense vsense gnd 10f
 cw_vref vref gnd 10f
 .ends wireloads_macro
+
+* Routes from the bias reference to the macro, about 150 um each
+.subckt wireloads_reference vb1 idac gnd
+cw_vb1 vb1 gnd 20f
+cw_idac idac gnd 20f
+.ends wireloads_reference

@@ -23,9 +23,9 @@ that now covers it. The sign-off rows named here are in
        resistance and K or B1 fails near 14 GHz.
      - high
      - Each base is fed through a stabilising branch, Rstab in series with a
-       line-and-MIM tank resonant at 60 GHz. CE is 3.75 pF, which moves the
-       Le-CE resonance down to about 13 GHz by hand arithmetic, and resistors across Ls and Lc
-       lower the interstage and load Q near 45 GHz.
+       line-and-MIM tank resonant at 60 GHz. CE is 7.5 pF (two plates), which
+       moves the Le-CE resonance down to about 8 GHz by hand arithmetic, and
+       resistors across Ls and Lc lower the interstage and load Q near 45 GHz.
      - ``rf`` k_min, b1_min (1 to 120 GHz in 0.5 GHz steps) at every
        corner, k_min_code0 and b1_min_code0, and ``function`` quiet_out_dbm
        at every corner.
@@ -42,11 +42,10 @@ that now covers it. The sign-off rows named here are in
      - The DAC range and LSB could not cover the 1.9 : 1 bias spread, and
        slow_cold sat at code 0.
      - high
-     - The unit sinks mirror a reference fed from vcc_rf through rppd, and
-       one LSB moves the core current by 1.7% to 2.1% at slow_cold and
-       3.8% to 4.0% at fast_cold (``headroom`` lsb_pct). RB (2.09 kohm)
-       puts the nominal searched code at 6 to 8 at slow_cold and 22 to 24
-       at fast_cold, over both temperature ends.
+     - ibias and the DAC's reference current both come from the bias
+       reference, so one LSB is a fixed fraction of the bias current, and
+       the spread that the DAC must cover is the reference's spread with
+       rppd (about 1.25 : 1) rather than that of a resistor from vcc_rf.
      - Own row ``trim_code_range`` (code 2 to 29 at every corner, 20 seeds),
        beside ``trim_error`` and ``pretrim_spread``.
    * - R4
@@ -94,19 +93,134 @@ that now covers it. The sign-off rows named here are in
        hold the core current over supply and temperature, because IR =
        (vcc_rf - vb1) / RB follows the supply.
      - high
-     - Held. Not fixed yet. The fix feeds RB and the DAC reference from an
-       on-chip reference compensated for supply and temperature, which adds
-       a block with its own start-up and stability rows, so it is a change
-       of architecture that gets its own review first.
+     - RB and the DAC's own reference resistor are gone. ibias and idac
+       come from the bias reference, a bandgap-referenced current on
+       vcc_rf, reviewed once more as R9 to R13.
      - Own row ``stored_code`` (``headroom`` icore_stored_err_pct at most 7%
-       at every corner and both temperature ends), listed as pending with
-       its figure.
+       at every corner and both temperature ends), and the ``rf`` rows
+       ``s21_stored``, ``nf_stored`` and ``s11_stored`` at the stored code.
    * - Second review, case 2
      - A fast part trimmed at 2.75 V and 85 C needs more sink current than
        at -20 C and could end on 11111.
      - medium
      - Held for the plan's centring. The unit sink was widened by 20% and
-       RB recentred, which leaves the nominal fast part at code 22 at -20 C
-       and 24 at 85 C, seven codes from the rail.
+       centring was set again with the bias reference (R12).
      - Own row ``trim_fast_hot`` (fast_cold process at 85 C, 20 seeds, must
        end with trim_fail low), and ``headroom`` code at fast_cold at 85 C.
+   * - R9
+     - When the 8-unit group turns on (code 16 to 24), its units leave
+       triode and release channel charge onto the DAC's gate node, so the
+       core current is about 0.8 LSB short of its final value at the strobe.
+     - high
+     - Every group's current is steered by a switch pair to vb1 or to a dump
+       path into vdd_lo with the same switch and hv cascode, so no unit
+       leaves saturation and the unit drains hold still. idac is about
+       100 uA into a reference diode of 16 units.
+     - Own row ``trial_settle_lsb`` (``settle``: core current and vsense at
+       the strobe, 20 ns after the 16 to 24 step, within 0.5 LSB of their
+       values at code 24, at every corner), and ``trim_error`` over 20
+       seeds at every corner.
+   * - R10
+     - With idac near 19 uA, the DAC's gate node is still charging when the
+       search starts, so pretrim and the first trials read wrong.
+     - high
+     - idac is 102 uA at tt into a reference diode of 16 units, and the
+       start-up row requires the DAC's full-scale current as well as ibias.
+     - Own row ``ref_startup`` (``reference``: ibias within 1% and the DAC's
+       full-scale sink within 0.5 LSB, at most 60 ns after vcc_rf passes
+       2.25 V on a 20 ns ramp, at every corner), and ``trim`` pretrim and
+       ``trim_restore``.
+   * - R11
+     - A 20 ns ramp starts a self-biased cell through its capacitances, so
+       a start-up shown only there says nothing about a slow ramp.
+     - medium
+     - The start-up branch feeds the diode stack while pb sits at the rail
+       and turns itself off once the loop runs. A 100 us ramp of the
+       reference alone with its loads runs at every corner.
+     - Own row ``ref_startup_slow`` at every corner, and the planted fault
+       ``tests/faults/reference_no_startup.patch`` (start-up drain left
+       open), which that row must catch.
+   * - R12
+     - The reference's own mismatch, amplified by the PTAT gain, could
+       close the window of codes 2 to 29 at the slow and fast corners.
+     - medium
+     - 32 against 4 npn13G2 instances in the PTAT pair, with the PTAT
+       current carrying about 30% of I0, and an output mirror of 4 um by
+       1 um fingers. The centring was checked by hand for the corners and
+       3 sigma below.
+     - Own rows ``ref_sigma`` (sigma/mean of ibias at most 1.5% over 20
+       seeds at tt) and ``trim_code_range`` (20 seeds at every corner), and
+       the calculation below. The LSB window of 1.5% to 1.8% is judged by
+       the own row ``dac_lsb``.
+   * - R13
+     - A phase-margin row has no value for a positive mirror loop, whose
+       gain is below 1 at every frequency.
+     - low
+     - The reference has one loop, the positive PTAT mirror loop, and no
+       amplifier loop, so there is no phase margin to judge. The loop is
+       broken at the gate of the mirror slave that feeds the diode stack
+       and judged by its sign and its largest magnitude.
+     - Own rows ``ref_loop_sign`` (T at 1 kHz positive) and
+       ``ref_loop_gain`` (largest abs(T) from 1 kHz to 100 GHz at most 0.5),
+       from the ``reference_loop`` bench at every corner.
+
+Centring of the code window (R12)
+---------------------------------
+
+The window of codes 2 to 29 must hold at the slow and fast corners for
+3 sigma of the mismatch that moves the searched code. Twenty seeds reach only
+about 2 sigma, so the margin below was worked by hand. A mismatch that moves
+the untrimmed core current by x% moves the code by x divided by the LSB in
+percent of the 3 mA target. The sigmas below were taken by hand from the kit's
+mismatch cards (an HBT area spread of 10% per instance, and the rppd and MOS
+cards), except the reference's, which is its own row's budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source, sigma of the core current
+     - Sigma
+     - Codes, slow at 85 C (LSB 1.41%)
+     - Codes, fast_cold at -20 C (LSB 1.96%)
+   * - Bias reference, ibias (the ``ref_sigma`` budget)
+     - 1.5%
+     - 1.06
+     - 0.77
+   * - QD against QR1
+     - 1.31% (85 C), 1.13% (-20 C)
+     - 0.93
+     - 0.58
+   * - RD against Rref
+     - 0.49%
+     - 0.35
+     - 0.25
+   * - Comparator offset
+     - 0.45% to 0.55%
+     - 0.39
+     - 0.28
+   * - DAC units at the searched code
+     -
+     - under 0.07
+     - under 0.07
+   * - Sum of squares
+     -
+     - 1.51
+     - 1.04
+
+The nominal searched code (``headroom`` without mismatch) is 7 at the slow
+process at 2.25 V and 85 C, and 24 at fast_cold at -20 C. The search rounds
+down, so the continuous values lie between 7 and 8 and between 24 and 25.
+Three sigma then reach 2.5 at the slow end, half a code inside the window,
+and 28.1 at the fast end, 0.9 of a code inside it. The 20 seeds of
+``trim_code_range`` gave codes 5 to 11 at slow_hot (sigma 1.43 codes) and 22 to
+26 at fast_cold (sigma 1.07 codes), close to the hand figures, and 20 to 26 at
+fast_cold at 85 C (``trim_fast_hot``).
+
+The LSB itself misses the plan's window of 1.5% to 1.8% of the target at
+both ends (1.41% at the slow process at 85 C and 1.96% at fast_cold at -20 C,
+``headroom`` lsb_pct). One LSB is a fixed fraction of ibias, and ibias
+follows rppd's process spread, so the LSB spreads as the reference does
+(about 1.39 : 1 over the corners against the window's 1.2 : 1). The window
+of codes still holds, as worked above, so the LSB row stands in the pending
+list with these figures.

@@ -7,7 +7,7 @@ Input went negative near 40 GHz in the first core cut
    With a 1 pF bypass under RE the emitter stayed capacitive up to the
    Le-CE resonance near 27 GHz, and Q1's collector-base capacitance against
    an inductive interstage added more negative resistance. S11 reached
-   +0.1 dB at 40 GHz and K fell to -0.14. CE was raised to 3.75 pF, which
+   +0.1 dB at 40 GHz and K fell to -0.14. CE was raised to 3.75 pF (7.5 pF since, see below), which
    puts the resonance near 13 GHz (by hand) where the stabilising feeds act, and
    rppd resistors across Ls (1.2 kohm) and Lc (0.9 kohm) lower the Q near
    45 GHz. The figures come from ngspice S-parameter runs of the core at tt,
@@ -15,9 +15,10 @@ Input went negative near 40 GHz in the first core cut
 
 B1 touched zero at 1 GHz
    Cout opens at low frequency, so the output reflected fully and B1 read
-   0.000 in the same S-parameter runs. A 1.5 kohm rppd from rf_out to ground now terminates the port
-   there (B1 at least 0.23 in the CI run) and costs about 0.1 dB at 60 GHz in
-   the S-parameter runs of the core.
+   0.000 in the same S-parameter runs. A 1.5 kohm rppd from rf_out to ground
+   terminated the port there (B1 at least 0.23 in that cut's CI run) and cost
+   about 0.1 dB at 60 GHz in the S-parameter runs of the core. It is 2.5 kohm
+   since the gain retune, which leaves B1 near 0.14.
 
 Tuning at the typical corner alone broke the fast and slow corners
    The first tuning gave 15.1 dB at tt but 19.6 dB with K = 0.83 at
@@ -118,3 +119,124 @@ A resistor held at 290 K with ``temp=`` was noisy at the wrong temperature
    temperature in ``.noise`` (``temp=16.85`` gave 317 K). The test case uses
    ``dtemp`` relative to the run, and the ``rf`` bench uses port sources,
    which add no noise.
+
+No operating point with the bias reference in place
+   Once the reference fed vb1, Newton's method, gmin stepping and source
+   stepping all failed in the ``rf`` and ``headroom`` decks at every corner,
+   and ngspice's own fallback, a transient operating point, stopped with
+   "timestep too small" at a Q1 finger, which voids the run. The same decks
+   with ideal currents in place of the reference converged in one second,
+   and so did the core with its self-heating turned off, in copies of the
+   ``rf`` deck at tt. A larger gmin helped once and failed again as soon as
+   four ammeters were added, so it was dropped. The decks now take every
+   operating point from ``optran``, a supply ramp that powers the circuit up
+   through the reference's start-up as a part would. ngspice forgets
+   ``optran`` at ``reset``, so it is given again after each one. A 100 ns
+   ramp held to 400 ns still failed at fast_cold and 85 C (``headroom``), with
+   the upper core device's emitter left floating while the reference was
+   off. A 500 ns ramp held to 1 us with Gear integration passed that point
+   and failed at the stored-code point of the same corner, and so did the
+   same ramp with rshunt or a larger gmin. Steps of at most 1 ns passed that
+   point and failed at the next search. With the bond wires' inductance
+   left out, every point of that copy passed, so the ringing of the bond
+   wires against the on-chip decoupling during the ramp was the cause. The
+   DC searches now run with the bond wires shortened (``headroom`` and
+   ``settle`` keep only their resistance), and ``rf`` puts them back for its
+   S-parameter and noise runs, with 1 ns steps in the ramp.
+
+The fT knee read 0.10 V at every corner
+   Under ``optran`` the ``headroom`` fixture kept its 1 H base choke and 1 F
+   emitter bypass, which cannot settle in a ramp of a few hundred ns, so the
+   knee search ran on a fixture far from its bias and returned the bottom of
+   its range (0.10017 V) at every corner and temperature, with knee margins
+   that looked better than before. The choke is now 1 uH and the bypass
+   100 pF, which settle inside the ramp and still open and short the fixture
+   at 20 GHz.
+
+After optran the tester current was a tenth of its value
+   The first ``rf`` run with ``optran`` ended its search on code 31 at tt with
+   the core at 2.29 mA, because vref read 30 mV in place of 303 mV. ngspice
+   leaves an independent current source at a tenth of its value after a
+   transient operating point (seen in a copy of that deck at codes 0 and 24).
+   The DC currents of the ``rf``, ``headroom`` and ``settle`` decks are now
+   transconductances from a 1 V source, which put vref back at 303 mV.
+
+The reference's mismatch was over budget
+   With 2 um by 0.5 um fingers in the output mirror, sigma(ibias)/ibias was
+   1.59% over 20 seeds at tt (``signoff sim`` of ``reference``), against
+   1.5%. The spread of idac (1.81%) against ibias showed that the mirror's
+   master carried most of it. Fingers of 4 um by 1 um, with the same
+   counts and W/L, brought it to 1.07% in the same run, and start-up stayed
+   at 46 ns.
+
+DAC units sat near the knee at slow_cold
+   With the unit sources mirrored straight from the reference diode, the
+   lv NMOS units at slow_cold ran close to their saturation edge
+   (``headroom`` at slow_cold in the DAC's working copy), because the diode's
+   drain did not see the units' drain voltage. The reference diode now sits
+   under a copy of a group's switch and cascode path (sr and wr).
+
+idac rose to 1.48 V with vdd_lo absent
+   With vdd_lo off the DAC's reference diode had no cascode path, and idac
+   charged its node to 1.48 V, above the lv NMOS limit (``headroom`` with
+   vdd_lo off in the DAC's working copy). An lv PMOS with its gate on vdd_lo
+   now ties idac to the copy path while vdd_lo is absent.
+
+A trial bit settled to only 0.36 LSB at slow_hot
+   The first steering dumped each group's current straight into vdd_lo, so a
+   group's source node moved when it was steered and its charge reached the
+   gate node. ``settle`` read 0.36 LSB at slow_hot. The dump path now has the
+   same switch and hv cascode as the path to vb1, and the residual fell to
+   0.12 LSB in the same bench.
+
+The DAC's gate node started too slowly with 8 um units
+   With 8 um units, vg was still 0.74 LSB from its final value at 85 ns,
+   inside the pretrim window (``trim`` at tt in the DAC's working copy).
+   Units of 1.6 um by 6 um give idac less gate to charge, and vg now
+   settles before the search starts.
+
+Two mismatch runs shared one deck file
+   A script that ran DAC mismatch samples in parallel outside ``signoff``
+   wrote every sample's deck to one file, so samples overwrote each other
+   and the spread it printed was wrong. Those figures were discarded, and
+   every mismatch figure since comes from ``signoff sim --samples``, which
+   gives each run its own folder.
+
+The fast_cold input reflected fully at 6 GHz at code 0
+   With one 3.75 pF plate under RE, \|S11\| reached 0.9997 at 6 GHz at
+   fast_cold with code 0 and vdd_lo off, where K and B1 have almost no margin
+   (S-parameter runs of the core). A second plate (CE 7.5 pF, which moves
+   the Le-CE resonance near 8 GHz) brought it to 0.9944. With Cm at 33 um
+   plates or smaller, K at the same point went to about -1200 near 6 GHz, so
+   Cm stays at 35.5 um plates.
+
+A retune for S21 at slow_hot broke fast_cold
+   Shortening Ls and Lc to 0.8 of their values raised S21 at slow_hot but
+   broke the fast_cold corner's stability in the same S-parameter runs. The
+   lines were tuned again at slow_hot and fast_cold together.
+
+A tuning deck drew code-0 current
+   A scratch deck for the core tuning left out the code buffers, so the DAC
+   saw no code and the core drew its code-0 current. Its figures were
+   discarded, and the tuning moved to decks built on the top level with its
+   buffers.
+
+S21 followed the comparator's held state
+   Two ``rf`` runs at fast_cold that differed only in optran's step size
+   gave S21 of 17.89 and 18.33 dB and K of 1.42 and 1.23. Their operating
+   points differed only in the comparator's latch, which holds either
+   decision while the strobe is low. With vdd_lo fed through its bond wire
+   alone, the buffers' and the comparator's states changed vdd_lo's
+   impedance at RF, and the DAC's cascode gates on vdd_lo carried that to
+   vb1. With vdd_lo ideal the two states gave 18.28 and 18.33 dB. The macro
+   now decouples vdd_lo with 2.8 pF at the DAC, which left 18.27 and 18.20 dB
+   with K of 1.26 and 1.29 in copies of that deck.
+
+The reference started late at a crossing
+   At ss transistors with bcs passives, 85 C and 2.25 V (the crossings run),
+   the DAC's full-scale sink reached 0.5 LSB of its final value 71.5 ns after
+   vcc_rf passed 2.25 V, against 60 ns. Its gate node, 610 um2 of 6 um long
+   lv gates on about 110 uA, settles with a tail near 15 ns behind the mirror
+   loop's. Resizing the two mirror-gate capacitors at that crossing moved the
+   figure between 52 and 95 ns, not monotonically, and was not adopted. Not
+   mended yet: it stands in the pending list.

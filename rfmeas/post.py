@@ -31,6 +31,13 @@ def measure(folder):
     report(f"read {code0.name}, {code0.points} points, {code0.frequency[0] / GHZ:g} to {code0.frequency[-1] / GHZ:g} GHz")
     noise = read_noise(folder / "rf_noise.txt")
     report(f"read {noise.name}, {noise.points} points, {noise.frequency[0] / GHZ:g} to {noise.frequency[-1] / GHZ:g} GHz")
+    stored = read_s2p(folder / "rf_stored.s2p")
+    report(f"read {stored.name}, {stored.points} points, {stored.frequency[0] / GHZ:g} to {stored.frequency[-1] / GHZ:g} GHz")
+    stored_noise = read_noise(folder / "rf_stored_noise.txt")
+    report(
+        f"read {stored_noise.name}, {stored_noise.points} points,"
+        f" {stored_noise.frequency[0] / GHZ:g} to {stored_noise.frequency[-1] / GHZ:g} GHz"
+    )
 
     # Gain and noise at the carrier
     figures = [
@@ -50,6 +57,13 @@ def measure(folder):
             worst = function(network, 1 * GHZ, 120 * GHZ)
             figures.append((f"{name}{suffix}", worst.value))
             figures.append((f"{name}{suffix}_ghz", worst.frequency / GHZ))
+
+    # Gain, noise and match at the code found at 2.5 V and 27 C
+    figures += [
+        ("s21_stored_db", s21_db_at(stored, 60 * GHZ)),
+        ("nf_stored_db", nf_db_at(stored_noise, 60 * GHZ, PORT_SOURCE_TEMPERATURE_K)),
+        ("s11_stored_db", s11_max_db(stored, 58 * GHZ, 62 * GHZ).value),
+    ]
 
     for name, value in figures:
         if not math.isfinite(value):

@@ -28,7 +28,11 @@ NAMES = [
     "k_min_code0_ghz",
     "b1_min_code0",
     "b1_min_code0_ghz",
+    "s21_stored_db",
+    "nf_stored_db",
+    "s11_stored_db",
 ]
+FILES = ["rf_trim.s2p", "rf_code0.s2p", "rf_noise.txt", "rf_stored.s2p", "rf_stored_noise.txt"]
 BENCH_GRID = np.linspace(1, 120, 239)
 
 
@@ -70,6 +74,9 @@ def case_run(tmp_path):
     shutil.copy(CASES / "attenuator.s2p", tmp_path / "rf_trim.s2p")
     shutil.copy(CASES / "asym_pad.s2p", tmp_path / "rf_code0.s2p")
     shutil.copy(CASES / "attenuator_85c_noise.txt", tmp_path / "rf_noise.txt")
+    # Swapped pad and attenuator noise at 290 K at the stored code
+    shutil.copy(CASES / "asym_pad_swapped.s2p", tmp_path / "rf_stored.s2p")
+    shutil.copy(CASES / "attenuator_290k_noise.txt", tmp_path / "rf_stored_noise.txt")
     return tmp_path
 
 
@@ -84,6 +91,13 @@ def bench_like_run(folder):
     write_s2p(folder / "rf_trim.s2p", trim)
     write_s2p(folder / "rf_code0.s2p", code0)
     write_noise(folder / "rf_noise.txt", spectrum(np.linspace(55, 65, 21), inoise_for_factor(4.0)))
+
+    # Stored code: more gain, less noise and a worse match than trimmed, so a swap shows
+    stored = matched_pad(BENCH_GRID, 0.4, 0.05)
+    stored.s[BENCH_GRID == 59.0, 0, 0] = 0.25j
+    stored.s[BENCH_GRID == 57.0, 0, 0] = 0.6
+    write_s2p(folder / "rf_stored.s2p", stored)
+    write_noise(folder / "rf_stored_noise.txt", spectrum(np.linspace(55, 65, 21), inoise_for_factor(2.5)))
 
 
 # Good runs
@@ -101,6 +115,7 @@ def test_post_on_the_ngspice_cases(case_run):
     assert figures["b1_min"] == pytest.approx(0.75, abs=1e-5)
     assert figures["k_min_code0"] == pytest.approx(6.0, abs=1e-5)
     assert figures["b1_min_code0"] == pytest.approx(39 / 32, abs=1e-5)
+    assert figures["nf_stored_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
     assert "rfmeas: read rf_trim.s2p, 18 points" in result.stdout
 
 
@@ -124,6 +139,9 @@ def test_post_on_a_bench_like_grid(tmp_path):
         "b1_min_ghz": 14.5,
         "k_min_code0_ghz": 100,
         "b1_min_code0_ghz": 100,
+        "s21_stored_db": 20 * math.log10(0.4),
+        "nf_stored_db": 10 * math.log10(2.5),
+        "s11_stored_db": 20 * math.log10(0.25),
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-4), name
@@ -132,19 +150,19 @@ def test_post_on_a_bench_like_grid(tmp_path):
 # Broken runs
 
 
-@pytest.mark.parametrize("name", ["rf_trim.s2p", "rf_code0.s2p", "rf_noise.txt"])
+@pytest.mark.parametrize("name", FILES)
 def test_post_missing_file_fails(case_run, name):
     (case_run / name).unlink()
     assert_failed_quietly(run_post(case_run))
 
 
-@pytest.mark.parametrize("name", ["rf_trim.s2p", "rf_code0.s2p", "rf_noise.txt"])
+@pytest.mark.parametrize("name", FILES)
 def test_post_empty_file_fails(case_run, name):
     (case_run / name).write_text("")
     assert_failed_quietly(run_post(case_run))
 
 
-@pytest.mark.parametrize("name", ["rf_trim.s2p", "rf_code0.s2p", "rf_noise.txt"])
+@pytest.mark.parametrize("name", FILES)
 def test_post_file_cut_inside_a_line_fails(case_run, name):
     path = case_run / name
     path.write_text(path.read_text()[:-40])
@@ -160,7 +178,7 @@ def test_post_file_cut_at_a_line_end_fails(case_run, name):
     assert_failed_quietly(run_post(case_run))
 
 
-@pytest.mark.parametrize("name", ["rf_trim.s2p", "rf_code0.s2p", "rf_noise.txt"])
+@pytest.mark.parametrize("name", FILES)
 def test_post_garbled_file_fails(case_run, name):
     path = case_run / name
     text = path.read_text()

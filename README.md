@@ -4,9 +4,11 @@ Rielna is a 60 GHz receive low-noise amplifier, delivered as a hard macro for th
 SiGe BiCMOS process. Two npn13G2 common-emitter stages are stacked on one 3 mA bias current
 (a current-reuse cascade). A MIM capacitor grounds the upper emitter for RF and a coupling
 capacitor carries the lower collector to the upper base, so the upper device amplifies as a
-second common emitter. The bias comes from an on-chip resistor and spreads with process, so the
-macro carries a production trim: a scaled replica of the stack, a 5-bit sink DAC at the bias
-mirror, a StrongARM comparator and a successive-approximation search in SystemVerilog.
+second common emitter. The bias current comes from a bandgap-referenced current source on
+vcc_rf, which holds it over supply and temperature but not over process, so the macro carries a
+production trim: a scaled replica of the stack, a 5-bit sink DAC at the bias mirror, a StrongARM
+comparator and a successive-approximation search in SystemVerilog. A code found on the tester at
+2.5 V and 27 C is stored and loaded at power-up with trim_load.
 
 ## Block diagram
 
@@ -17,16 +19,19 @@ mirror, a StrongARM comparator and a successive-approximation search in SystemVe
                    │   │    └─ Ls ─ mid ── Q2 emitter, Cm to ground
                    │   Le ─ RE ∥ CE
                    S1 (Rstab + 60 GHz tank)            S2 from vb2
-          vb1 ─────┴── QD + RD ── RB ── vcc_rf      vb2: divider with two diodes
+          vb1 ─────┴── QD + RD                      vb2: divider with two diodes
            │
-           ├── trim DAC: 31 unit sinks and a half unit, hv cascode ── code[4:0] from the logic
+           ├── ibias ── bias reference on vcc_rf (ΔVBE + VBE/R, start-up) ── idac ──┐
+           ├── trim DAC: 31 unit sinks and a half unit, steered to vb1 or dumped ──┘
+           │     code[4:0] from the logic
            └── replica QR1 + Rs (1/8 of the core) ── vsense ─┐
                                                              comparator ── SAR logic
  iref ── Rref = 4 Rs ───────────────────────────── vref ────┘
 ```
 
 The lines (Lg, Le, Ls, Lc, Lo and the two tank lines) are lumped models with a Q of 15 outside
-the macro. Everything else is the kit's devices.
+the macro. The bias reference and the comparator also sit outside the macro, in the top level.
+Everything else is the kit's devices.
 
 ## Results
 
@@ -83,6 +88,8 @@ runs the same two commands in `.ci/run`, which also installs the system packages
 `signoff/pending` at the end.
 
 While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner.
+`make crossings` runs each block's shortest bench at the crossings of supply, temperature and
+process (see the Crossings document). It is run once by hand and not in CI.
 
 ## Tools
 
@@ -100,10 +107,10 @@ While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corne
 
 | folder | contents |
 |---|---|
-| `cells/` | one block a file: `lna_core`, `bias_replica`, `trim_dac`, `comparator`, the macro `rielna_macro`, the top `rielna`, the lumped `line` and the estimated wire loads |
+| `cells/` | one block a file: `lna_core`, `bias_replica`, `trim_dac`, `bias_reference`, `comparator`, the macro `rielna_macro`, the top `rielna`, the lumped `line` and the estimated wire loads |
 | `rtl/` | `trim_sar.sv` and the cosimulated top `trim_sar_cosim.sv` |
-| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `function` and `comparator` |
+| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `settle`, `function`, `reference` and `comparator`, and the loop-gain script `reference_loop.py` with its deck |
 | `rfmeas/` | Touchstone and `.noise` readers, S21, S11, K, B1 and NF at 290 K |
 | `tests/` | pytest cases, the logic testbenches and the planted faults |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configuration, its copy of the locked limits, the pending list, and the crossings configuration in `signoff/crossings/` |
 | `doc/` | the design review, the design failures, and pages on the logic, the comparator and the measurements |
