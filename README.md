@@ -36,43 +36,59 @@ Everything else is the kit's devices.
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads), because the
-macro is not drawn yet. They were made by `signoff run signoff/rielna.toml` on these sources and
+macro is not drawn yet. They were made by `signoff run signoff/rielna.toml` in a CI run (`.ci/run` on a fresh clone with an empty HOME) of these sources and
 copied from its `build/signoff/rielna/spec/table.md`. Worst is over the four corners (tt, slow_cold,
 slow_hot, fast_cold), both temperature ends where the row asks for them, and 20 mismatch seeds
 where the row has samples.
 
 | figure | limit | tt | worst | where |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 14.6 dB | 11.0 dB | slow_hot |
-| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.4 dB | 4.4 dB | slow_hot |
-| S11, 58 to 62 GHz | at most -8 dB | -20.2 dB | -13.1 dB | fast_cold |
-| S11, 57 to 64 GHz (stretch) | at most -10 dB | -16.4 dB | -10.4 dB | fast_cold |
-| least K, 1 to 120 GHz | above 1 | 1.66 | 1.25 | fast_cold |
-| least B1, 1 to 120 GHz | above 0 | 0.25 | 0.23 | slow_hot |
-| least K and B1 at code 0, vdd_lo off | above 1, above 0 | 1.69, 0.25 | 1.32, 0.23 | fast_cold, slow_hot |
+| S21 at 60 GHz | at least 10 dB | 14.9 dB | 11.2 dB | slow_hot |
+| S21 against the plan's budget (pending) | at least 12 dB | 14.9 dB | 11.2 dB | slow_hot |
+| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.31 dB | 4.35 dB | slow_hot |
+| S11, 58 to 62 GHz | at most -8 dB | -16.4 dB | -12.3 dB | fast_cold |
+| S11, 57 to 64 GHz (stretch) | at most -10 dB | -14.6 dB | -10.4 dB | fast_cold |
+| least K, 1 to 120 GHz, trimmed (plan: 1.2) | above 1 | 1.64 | 1.26 | fast_cold |
+| least B1, 1 to 120 GHz, trimmed (plan: 0.1) | above 0 | 0.153 | 0.139 | slow_hot |
+| least K and B1 at code 0, vdd_lo off | above 1, above 0 | 1.68, 0.153 | 1.29, 0.139 | fast_cold, slow_hot |
+| S21, NF, S11 at the code stored at 2.5 V and 27 C | 10 dB, 7 dB, -8 dB | 14.9, 3.31, -16.4 dB | 10.8, 4.44, -12.6 dB | slow_hot, slow_hot, fast_cold |
 | largest Vce of Q1 and Q2 | at most 1.6 V | 1.11 V | 1.33 V | fast_cold, 85 C |
 | least Vce above the fT knee | at least 0 V | 0.65 V | 0.41 V | slow_cold, 85 C |
 | largest Vce, untrimmed states | at most 1.6 V | 1.12 V | 1.33 V | fast_cold, 85 C |
-| largest lv NMOS Vds in the DAC | at most 1.32 V | 0.77 V | 0.87 V | fast_cold, -20 C |
-| power, both rails, after the search | at most 18 mW | 10.4 mW | | tt only |
-| core current error after the search | at most 7% | 2.7% | 3.2% | fast_cold, seed 5 |
+| largest lv NMOS Vds in the DAC | at most 1.32 V | 0.47 V | 0.62 V | fast_cold, 85 C |
+| power, both rails, after the search | at most 18 mW | 10.7 mW | | tt only |
+| core current error after the search | at most 7% (aim 2.5%) | 2.8% | 3.1% | slow_hot, seed 20 |
 | search length | at most 20 cycles | 18 | 18 | every run |
-| core current error before the search (reported) | none | -3.3% to 3.9% | -24.2% to 27.1% | slow_cold, fast_cold |
-| final code | 2 to 29 | 15 to 17 | 4 to 22 | slow_cold, fast_cold |
+| core current error before the search (reported) | none | -1.2% to 5.1% | -15.0% to 19.2% | slow_hot, fast_cold |
+| final code | 2 to 29 | 14 to 20 | 5 to 27 | slow_hot, fast_cold |
 | trim_fail with no tester current | raised | raised | | tt only |
-| core current after power cycle and trim_load | within 7% | 0.23% | | tt only |
+| core current after power cycle and trim_load | within 7% | 0.00% | | tt only |
 | trim_fail, fast process at 2.75 V and 85 C | low | | low in 20 seeds | fast_cold, 85 C |
-| stored code held over supply and temperature | within 7% | 2.8% to 4.1% | 21.9% (pending) | fast_cold, 85 C |
-| 60 GHz burst gain, whole circuit | at least 10 dB | 14.3 dB | 10.7 dB | slow_hot |
-| output before the burst | at most -60 dBm | -121.8 dBm | -121.8 dBm | tt |
+| stored code held over supply and temperature | within 7% | 1.6% to 2.1% | 3.3% | slow_cold, 85 C |
+| one DAC LSB, share of 3 mA (pending) | 1.5% to 1.8% | 1.65% | 1.43% to 1.89% | slow_hot, fast_cold |
+| trial bit at its strobe against its final value | within 0.5 LSB | 0.016 LSB | 0.10 LSB | slow_hot |
+| reference: ibias over 2.25 to 2.75 V | at most 1% | 0.45% | 0.51% | slow_hot |
+| reference: ibias over -20 to 85 C | at most 3% | 1.19% | 1.19% | tt |
+| reference: mirror loop gain, T at 1 kHz and largest \|T\| | 0.05 to 0.5 | 0.328 | 0.330 | slow_hot |
+| reference: start-up on a 20 ns ramp | at most 60 ns | 47.1 ns | 55.2 ns | slow_hot |
+| reference: start-up on a 100 us ramp | at most 60 ns | 0 ns | 0 ns | every corner |
+| reference: ibias sigma/mean, 20 seeds | at most 1.5% | 1.19% | | tt only |
+| reference: own current | at most 350 uA | 263 uA | 290 uA | fast_cold |
+| 60 GHz burst gain, whole circuit | at least 10 dB | 14.7 dB | 11.1 dB | slow_hot |
+| output before the burst | at most -60 dBm | -128.6 dBm | -121.2 dBm | fast_cold |
 | comparator offset sigma, 20 seeds | at most 1.5 mV | 0.94 mV | | tt only |
 | comparator decision, 1 mV overdrive | at most 5 ns | 2.2 ns | 3.3 ns | slow_hot |
 | comparator polarity errors | 0 | 0 | 0 | every corner |
 | logic testbench failures | 0 | 0 | | no corner |
 | logic outputs unknown after reset | 0 | 0 | | no corner |
 
+The two planted faults, the search logic's and the reference without its start-up branch, were
+both caught in the same run (the latter by the start-up row on a 100 us ramp). The same run took
+28 minutes on 8 cores.
+
 The Verilog-A model, the OpenROAD flow of the logic and the drawn macro are not built yet, so
-their rows stand in `signoff/pending` with the stored-code row.
+their rows stand in `signoff/pending` with the S21 budget, the LSB window and the crossings'
+misses.
 
 ## Quick start
 
