@@ -9,6 +9,10 @@ current I0, one DAC LSB is a fixed fraction of ibias, and a code found on the
 tester at 2.5 V and 27 C keeps the core current when the part later runs at
 another supply or temperature.
 
+The currents quoted here are from the ``reference`` bench at tt in the CI run
+of ``signoff run signoff/rielna.toml`` on a fresh clone (ibias 494.96 uA, idac
+102.11 uA); the branch currents are the cell's design values.
+
 Circuit
 -------
 
