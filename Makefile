@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= rf
 CORNER ?= tt
 
-.PHONY: all setup cosim test check sim crossings clean
+.PHONY: all setup cosim gds plot test check sim crossings clean
 
-all: cosim
+all: cosim gds
 
 # Install the packages that the project imports
 setup:
@@ -18,6 +18,19 @@ cosim: build/logic/trim_sar_cosim.so
 
 build/logic/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv tests/logic/build_cosim.sh tests/logic/cosim_smoke.sp
 	sh tests/logic/build_cosim.sh
+
+# Draw the macro from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds: build/gds/rielna_macro.gds
+
+build/gds/rielna_macro.gds: $(wildcard layout/*.py)
+	klayout -zz -rd out=$@ -r layout/rielna_macro.py
+
+# Plot the macro for the documents
+plot: gds
+	klayout -zz -rd gds=build/gds/rielna_macro.gds -rd png=doc/layout.png -r layout/plot_macro.py
 
 # Run the measurement tests
 test:

@@ -1,5 +1,9 @@
 Rielna bias reference
 
+* Solve with KLU, which ran a trim deck on the extracted macro a fifth
+* faster than the default solver with the same figures
+.option klu
+
 .param tramp=20n vbase=vdd stair=0 full=1
 
 * supplies through bond wires
@@ -23,13 +27,20 @@ xref ref_vcc ref_ibias ref_idac 0 bias_reference
 vibias ref_ibias vb1 0
 vidac ref_idac idac 0
 
-* bias mirror and replica
-xbias vcc_rf vb1 vb2 vsense vref iref 0 bias_replica
+* gauge for the DAC's gate node
+* Two copies of the DAC's reference diode carry idac and 64/63 of it, so
+* their gate voltages differ by 0.5 LSB of the full-scale sink (31.5 units)
+* at the corner's process and temperature. The gauge belongs to the bench.
+fgauge1 0 gauge1 vidac 1
+fgauge2 0 gauge2 vidac {64/63}
+xgauge1 gauge1 gauge1 0 0 sg13_lv_nmos w=25.6u l=6u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
+xgauge2 gauge2 gauge2 0 0 sg13_lv_nmos w=25.6u l=6u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
+
+* macro with its lines, the DAC at code 11111 with the half unit on
+xmacro rf_in rf_out g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vsense vref iref vb1 idac
++ vdd_lo vdd_lo vdd_lo vdd_lo vdd_lo vdd_lo vcc_rf vdd_lo 0 rielna_macro
 rtester iref 0 1meg
 ctester iref 0 2p
-
-* core with its lines and ports
-xcore rf_in g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 rf_out vb1 vb2 vcc_rf 0 lna_core
 xlg g1 b1 line ind=148p
 xlt1 t1 b1 line ind=150p
 xle e1 edc line ind=52p
@@ -39,13 +50,8 @@ xlc c2 vcc_rf line ind=97p
 xlo c2 o2 line ind=86p
 rsrc rf_in 0 50
 rload rf_out 0 50
-xwires g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vb1 vb2 vsense vref 0 wireloads_macro
 
-* DAC at code 11111 with the half unit on
-vdac vb1 dac_vb1 0
-xdac dac_vb1 idac vdd_lo vdd_lo vdd_lo vdd_lo vdd_lo vdd_lo vdd_lo 0 trim_dac
-
-.save i(vibias) i(vidac) i(vdac) i(vrefsup) v(vcc_rf) v(vddref) v(full_flag)
+.save i(vibias) i(vidac) @l.xlc.lseries[i] i(vrefsup) v(idac) v(gauge1) v(gauge2) v(vcc_rf) v(vddref) v(full_flag)
 
 .control
 set num_threads=1
@@ -71,21 +77,30 @@ let tail = time ge 350n
 let ibfinal = 1e6*mean(i(vibias)*tail)/mean(tail)
 let idacfinal = 1e6*mean(i(vidac)*tail)/mean(tail)
 let ownfinal = 1e6*mean((i(vrefsup) - i(vibias))*tail)/mean(tail)
-let dacfinal = 1e6*mean(i(vdac)*tail)/mean(tail)
+let corefinal = -1e6*mean(@l.xlc.lseries[i]*tail)/mean(tail)
 echo "ibias_ua = $&ibfinal"
 echo "idac_ua = $&idacfinal"
 echo "reference_supply_ua = $&ownfinal"
-echo "dac_sink_ua = $&dacfinal"
+echo "core_current_ua = $&corefinal"
 set ibfinal = "$&ibfinal"
-set dacfinal = "$&dacfinal"
+set corefinal = "$&corefinal"
+let gatefinal = mean(v(idac)*tail)/mean(tail)
+set gatefinal = "$&gatefinal"
+let gatetol = mean((v(gauge2) - v(gauge1))*tail)/mean(tail)
+let gatetolmv = 1000*gatetol
+echo "gate_lsb_mv = $&gatetolmv"
+set gatetol = "$&gatetol"
 let above = v(vcc_rf) ge $vthreshold
 let tcross = vecmin(time + 1 - above)
 if tcross > vecmax(time)
   let tcross = vecmax(time)
 end
 let ibout = abs(1e6*i(vibias)/$ibfinal - 1) gt 0.01
-let dacout = abs(1e6*i(vdac) - $dacfinal) gt 0.5*$dacfinal/31.5
-let tlate = vecmax(time*((ibout + dacout) gt 0.5))
+* The DAC sits inside the drawn macro, so its sink is judged at its gate node
+* idac, within the gauge's 0.5 LSB. The core current is left out, because it
+* follows the supply on the slow ramp.
+let gateout = abs(v(idac) - $gatefinal) gt $gatetol
+let tlate = vecmax(time*((ibout + gateout) gt 0.5))
 let startup = 1e9*(tlate - tcross)
 if startup < 0
   let startup = 0
@@ -158,8 +173,8 @@ if $runfull > 0.5
     let tcross = vecmax(time)
   end
   let ibout = abs(1e6*i(vibias)/$ibfinal - 1) gt 0.01
-  let dacout = abs(1e6*i(vdac) - $dacfinal) gt 0.5*$dacfinal/31.5
-  let tlate = vecmax(time*((ibout + dacout) gt 0.5))
+  let gateout = abs(v(idac) - $gatefinal) gt $gatetol
+  let tlate = vecmax(time*((ibout + gateout) gt 0.5))
   let startup = 1e9*(tlate - tcross)
   if startup < 0
     let startup = 0

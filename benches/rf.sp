@@ -1,5 +1,4 @@
 Rielna RF
-.include $ROOT/cells/rielna_macro.spice
 .include $ROOT/cells/rielna.spice
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0 half=0 vlo_on=1

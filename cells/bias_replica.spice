@@ -1,6 +1,6 @@
 * Bias and replica
 
-.subckt bias_replica vcc_rf vb1 vb2 vsense vref iref gnd
+.subckt bias_replica vcc_rf vb1 vb2 vsense vref iref edc gnd
 
 * bias mirror
 * ibias from the bias reference flows into vb1, and the DAC sinks its
@@ -21,6 +21,14 @@ xrs2 rs1 rs2 gnd rppd w=2u l=2.8u
 xrs3 rs2 gnd gnd rppd w=20u l=0.54u   ; eight times Le's 1.31 ohm
 xrfb2 vb2 br2 gnd rppd w=1u l=7.8u   ; 8 x (257 + 3.8) ohm
 xqr2 vcc_rf br2 cr1 gnd npn13G2
+
+* core emitter resistor RE
+* Four array units in parallel drop 0.30 V at 3 mA, which divides the HBT
+* area mismatch by about 12. They sit in the array with Rs and Rref.
+xre0 edc gnd gnd rppd w=2u l=2.8u
+xre1 edc gnd gnd rppd w=2u l=2.8u
+xre2 edc gnd gnd rppd w=2u l=2.8u
+xre3 edc gnd gnd rppd w=2u l=2.8u
 
 * vb2 divider
 * Two diodes in the lower leg give vb2 a supply slope near 0.72 and track

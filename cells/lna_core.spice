@@ -23,13 +23,9 @@ xq1_5 c1 b1 e1 gnd npn13G2
 xq1_6 c1 b1 e1 gnd npn13G2
 xq1_7 c1 b1 e1 gnd npn13G2
 
-* emitter DC network below Le
-* Four array units in parallel drop 0.30 V at 3 mA, which divides the HBT
-* area mismatch by about 12. CE keeps RE out of the 60 GHz path.
-xre0 edc gnd gnd rppd w=2u l=2.8u   ; four units make RE, matched to Rs and Rref
-xre1 edc gnd gnd rppd w=2u l=2.8u
-xre2 edc gnd gnd rppd w=2u l=2.8u
-xre3 edc gnd gnd rppd w=2u l=2.8u
+* emitter decoupling below Le
+* RE is drawn in the replica's array, beside Rs and Rref, so it sits in the
+* bias and replica block. CE keeps RE out of the 60 GHz path.
 * One 3.75 pF plate leaves the fast_cold input at |S11| = 0.9997 near 6 GHz
 * at code 0 with vdd_lo off, so CE is two plates.
 xce0 edc gnd cap_cmim w=50u l=50u   ; 3.75 pF each, Le-CE resonance near 8 GHz

@@ -240,3 +240,56 @@ The reference started late at a crossing
    loop's. Resizing the two mirror-gate capacitors at that crossing moved the
    figure between 52 and 95 ns, not monotonically, and was not adopted. Not
    mended yet: it stands in the pending list.
+
+The vdd_lo decoupling shorted vdd_lo to ground
+   The first macro drawing reached each decoupling capacitor's top plate
+   with a via stack from Metal3 to TopMetal1 placed in the middle of the
+   plate. The stack passes through Metal5, the bottom plate, and LVS of the
+   macro reported vdd_lo and gnd shorted. Each plate now comes out on its
+   own tab, the bottom plate to the west and the top plate to the east, and
+   the vias sit on the tabs.
+
+Via arrays merged in the channel
+   Where the core's edc port and the replica's wider edc port met one trunk,
+   their two via arrays overlapped, and the kit's DRC deck reported Via3
+   widths and spaces (V3.a, V3.b) at the merged cuts. A stub now gets no
+   via of its own where a stub of the same net already has one on that
+   trunk, because the overlapping Metal3 already joins them.
+
+The first core buses broke the kit's current limits
+   The first core drawing passed DRC and LVS with 0.3 um Metal1 collector
+   buses, which carry the stage's 3 mA at up to 10 mA/um against the
+   1 mA/um (Metal1) and 2 mA/um (Metal2 to Metal5) that the kit's technology
+   LEF allows. The collector buses are now Metal2 and widen with the current
+   they gather, the emitter buses are 0.8 um wide and fed from the middle
+   of the row, and the DC risers have 3 by 3 vias. This added about 3.7 fF
+   on c1 and 2.7 fF on c2 in the block's extraction.
+
+Single vias unbalanced the replica's resistor ratios
+   An rc extraction of the first replica drawing, run outside sign-off,
+   showed single vias adding about 20% to Rs and 70% to RE. Every matched
+   unit end now has a four-via stack, and the RE ground ends go through the
+   same kind of stack as the other units' ends, so every group carries about
+   the same terminal resistance.
+
+The headroom bench lost the DAC's nodes on the extracted macro
+   The bench built its probes in a loop (``v(xdut.xmacro.xdac.w$unit)``).
+   Sign-off renames probes to the extracted netlist's names only where a
+   drawn cell sits at the deck's top level, and here the macro sits inside
+   the top-level subcircuit, so every probe was void on the extracted macro
+   and the run gave no figures. The bench now names each DAC node as the
+   extracted netlist has it (``xdac_s0`` for ``xdac/s0``). These names do not
+   exist in the schematic, so the bench runs on the extracted macro only.
+
+The reference bench could no longer see the DAC's sink
+   Once the DAC was inside the drawn macro, the ammeter between vb1 and the
+   DAC's own vb1 pin had nowhere to go. The first replacement judged the core
+   current at code 11111 within 0.5 LSB (22.5 uA), and the full sign-off run
+   on the extracted macro then gave 880 ns on the 100 us ramp at fast_cold
+   and 62.7 ns on the 20 ns ramp at slow_hot. The core current follows the
+   supply, which on the slow ramp is still rising long after it passes
+   2.25 V, so the figure measured the supply, not the start-up. The rows now
+   judge the DAC's gate node idac against a gauge in the bench: two copies of
+   the reference diode carry idac and 64/63 of it, and their gate voltages
+   differ by 0.5 LSB of the full-scale sink (2.5 to 3.4 mV over the corners
+   in ``signoff sim`` of the ``reference`` bench).

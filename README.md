@@ -99,7 +99,9 @@ On a machine with the tools listed below, from the repository's root:
 
 `make setup` installs the Python packages that the measurement code imports (scikit-rf and
 pytest, from `requirements.txt`). `make check` builds the trim logic for ngspice's d_cosim,
-runs the pytest suite, and then runs `signoff run` on every configuration in `signoff/`. CI
+draws the macro's GDS with KLayout, runs the pytest suite, and then runs `signoff run` on
+every configuration in `signoff/`: `rielna_macro.toml` checks the drawn macro alone (DRC,
+LVS, extraction and its own row), and `rielna.toml` runs every bench on the extracted macro. CI
 runs the same two commands in `.ci/run`, which also installs the system packages and prints
 `signoff/pending` at the end.
 
@@ -117,6 +119,8 @@ process (see the Crossings document). It is run once by hand and not in CI.
 | Icarus Verilog 13 | the logic's reset test |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
 | Python 3.11, numpy, scikit-rf, pytest | the RF measurement code `rfmeas/` and its tests |
+| KLayout 0.30 with the kit's PCells | the macro's layout (`layout/`), run as `klayout -zz` |
+| Magic and netgen | LVS and capacitance extraction of the macro, run by `signoff` |
 | make, patch | the build, and the planted faults that `signoff` applies |
 
 ## Repository
