@@ -17,16 +17,18 @@ gidac vcc_rf idac unit 0 {idac_val}
 giref 0 iref unit 0 {iref_val}
 rtester iref 0 1meg
 
-* macro at code 00000, with its lines and an ammeter on the core's supply
+* macro at code 00000, with an ammeter on the core's supply
+* Each line is its DC resistance here (2 pi 60 GHz L / 15), which the
+* replica's feeds and Rs copy.
 xmacro rf_in rf_out g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vsense vref iref vb1 idac
 + 0 0 0 0 0 0 vcc_rf vdd_lo 0 rielna_macro
-xlg g1 b1 line ind=148p
-xlt1 t1 b1 line ind=150p
-xle e1 edc line ind=52p
-xls c1 mid line ind=114p
-xlt2 t2 b2 line ind=150p
-xlc c2 core_supply line ind=97p
-xlo c2 o2 line ind=86p
+rlg g1 b1 3.720
+rlt1 t1 b1 3.770
+rle e1 edc 1.307
+rls c1 mid 2.865
+rlt2 t2 b2 3.770
+rlc c2 core_supply 2.438
+rlo c2 o2 2.161
 vcore vcc_rf core_supply 0
 rsrc rf_in 0 50
 rload rf_out 0 50

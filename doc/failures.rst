@@ -293,3 +293,19 @@ The reference bench could no longer see the DAC's sink
    the reference diode carry idac and 64/63 of it, and their gate voltages
    differ by 0.5 LSB of the full-scale sink (2.5 to 3.4 mV over the corners
    in ``signoff sim`` of the ``reference`` bench).
+
+The macro's own row failed for a cell with no layout
+   The first bench of the macro alone (``macro_dc``) took the lines as their
+   lumped models, which made ``line`` a cell of the macro's configuration
+   with no layout, and the CI run failed the row for it. The bench now joins
+   the line pads through each line's DC resistance, which is all that a DC
+   bench sees of a line.
+
+CI grew past 30 minutes
+   The first CI run on the extracted macro took 37 minutes on 8 cores. The
+   extraction gives every finger its own device, so the DAC alone brings
+   about 330 PSP instances against 60 in the schematic, and the trim bench's
+   102 transients carry most of the time. KLU in the transient and DC
+   benches gained about a fifth on a trim deck. Drawing the hv devices with
+   fewer, wider fingers is the next step. Not mended yet: it stands in the
+   pending list.
