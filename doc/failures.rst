@@ -302,7 +302,7 @@ The macro's own row failed for a cell with no layout
    bench sees of a line.
 
 CI grew past 30 minutes
-   The first CI run on the extracted macro took 37 minutes on 8 cores. The
+   The CI runs on the extracted macro took 37 and 35 minutes on 8 cores. The
    extraction gives every finger its own device, so the DAC alone brings
    about 330 PSP instances against 60 in the schematic, and the trim bench's
    102 transients carry most of the time. KLU in the transient and DC

@@ -98,7 +98,7 @@ The macro's own configuration passed DRC with no errors, LVS with a match, and i
 fault (a DAC unit's drain left open in the layout script, caught by LVS). The two planted faults
 of the main configuration, the search logic's and the reference without its start-up branch,
 were both caught (the latter by the start-up row on a 100 us ramp). The whole CI run took
-37 minutes on 8 cores, over the 30 minutes aimed at: the extraction gives every finger of the
+35 minutes on 8 cores, over the 30 minutes aimed at: the extraction gives every finger of the
 DAC its own device, about 330 PSP instances against 60 in the schematic.
 
 The Verilog-A model and the OpenROAD flow of the logic are not built yet, so their rows stand in
