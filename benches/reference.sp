@@ -83,7 +83,6 @@ echo "idac_ua = $&idacfinal"
 echo "reference_supply_ua = $&ownfinal"
 echo "core_current_ua = $&corefinal"
 set ibfinal = "$&ibfinal"
-set corefinal = "$&corefinal"
 let gatefinal = mean(v(idac)*tail)/mean(tail)
 set gatefinal = "$&gatefinal"
 let gatetol = mean((v(gauge2) - v(gauge1))*tail)/mean(tail)

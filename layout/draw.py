@@ -7,12 +7,7 @@ LAYERS = {
     "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
     "TopVia1": 125, "TopMetal1": 126, "NWell": 31, "PWell": 46,
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 PIN, LABEL = 2, 25
-
-
-def um(value):
-    return int(round(value * 1000))
 
 
 def layer(layout, name, datatype=0):
@@ -21,7 +16,7 @@ def layer(layout, name, datatype=0):
 
 def pcell(layout, name, **params):
     """Make a variant of one of the kit's PCells; values are strings such as '2u'."""
-    cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"no PCell {name} in SG13_dev")
     return cell
@@ -41,14 +36,6 @@ def pins(instance, metal="Metal1"):
     trans = instance.dcplx_trans
     boxes = [trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
     return sorted(boxes, key=lambda box: (round(box.center().y, 3), round(box.center().x, 3)))
-
-
-def shapes(instance, metal):
-    """Every merged shape that a placed cell has on a drawing layer, in the parent's um."""
-    layout = instance.cell.layout()
-    region = pya.Region(layout.cell(instance.cell_inst.cell_index).begin_shapes_rec(layer(layout, metal)))
-    trans = instance.dcplx_trans
-    return [trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
 
 
 def rect(cell, metal, box):
