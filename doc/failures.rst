@@ -247,7 +247,8 @@ The vdd_lo decoupling shorted vdd_lo to ground
    plate. The stack passes through Metal5, the bottom plate, and LVS of the
    macro reported vdd_lo and gnd shorted. Each plate now comes out on its
    own tab, the bottom plate to the west and the top plate to the east, and
-   the vias sit on the tabs.
+   the vias sit on the tabs (LVS of the macro in its scratch configuration,
+   then in the CI run).
 
 Via arrays merged in the channel
    Where the core's edc port and the replica's wider edc port met one trunk,
@@ -263,7 +264,7 @@ The first core buses broke the kit's current limits
    LEF allows. The collector buses are now Metal2 and widen with the current
    they gather, the emitter buses are 0.8 um wide and fed from the middle
    of the row, and the DC risers have 3 by 3 vias. This added about 3.7 fF
-   on c1 and 2.7 fF on c2 in the block's extraction.
+   on c1 and 2.7 fF on c2 in the block's own extraction, run while it was drawn.
 
 Single vias unbalanced the replica's resistor ratios
    An rc extraction of the first replica drawing, run outside sign-off,
@@ -309,3 +310,11 @@ CI grew past 30 minutes
    benches gained about a fifth on a trim deck. Drawing the hv devices with
    fewer, wider fingers is the next step. Not mended yet: it stands in the
    pending list.
+
+A line-tuning deck read every line in henries
+   The scratch decks that searched the line values on the extracted macro
+   wrote each inductance as ``ind={lg}p``. ngspice took the parameter and
+   dropped the suffix, so every line was 148 H and the first evaluation gave
+   S21 of -108 dB at every corner. The decks now write ``ind={lg*1e-12}``,
+   and their first point reproduced the ``rf`` bench's figures at tt,
+   slow_hot and fast_cold exactly.
