@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= rf
 CORNER ?= tt
 
-.PHONY: all setup cosim gds plot test check sim crossings clean
+.PHONY: all setup cosim model gds extract plot curves flow test check sim crossings clean
 
-all: cosim gds
+all: cosim model gds extract
 
 # Install the packages that the project imports
 setup:
@@ -19,6 +19,13 @@ cosim: build/logic/trim_sar_cosim.so
 build/logic/trim_sar_cosim.so: rtl/trim_sar.sv rtl/trim_sar_cosim.sv tests/logic/build_cosim.sh tests/logic/cosim_smoke.sp
 	sh tests/logic/build_cosim.sh
 
+# Compile the channel model for ngspice
+model: build/model/rielna_lna.osdi
+
+build/model/rielna_lna.osdi: model/rielna_lna.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Draw the macro from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -28,9 +35,30 @@ gds: build/gds/rielna_macro.gds
 build/gds/rielna_macro.gds: $(wildcard layout/*.py)
 	klayout -zz -rd out=$@ -r layout/rielna_macro.py
 
+# Extract the macro and join its parallel fingers for simulation
+extract: build/extracted/rielna_macro_joined.spice
+
+build/extracted/rielna_macro_joined.spice: build/gds/rielna_macro.gds cells/rielna_macro.spice layout/join_devices.py signoff/rielna_macro.toml
+	signoff extract signoff/rielna_macro.toml --out build/extracted/log --to build/extracted
+	$(PYTHON) layout/join_devices.py rielna_macro build/extracted/rielna_macro.spice $@
+
 # Plot the macro for the documents
 plot: gds
 	klayout -zz -rd gds=build/gds/rielna_macro.gds -rd png=doc/layout.png -r layout/plot_macro.py
+	$(PYTHON) doc/curves.py plot
+
+# Run and collect the datasheet's curves, once and outside CI
+# signoff sim exits 1 on the pending s21_budget row, so its status is ignored
+# here; collect fails on any missing or garbled run file.
+curves: all
+	-signoff sim -j 3 signoff/rielna.toml rf --corner tt,slow_cold,slow_hot,fast_cold --out build/datasheet/rf
+	signoff sim -j 1 signoff/rielna.toml trim --corner tt --samples 0 --at wave=1 --out build/datasheet/trim
+	$(PYTHON) doc/curves.py collect
+	$(PYTHON) doc/curves.py plot
+
+# Take the trim logic through the OpenROAD flow alone
+flow:
+	sh flow/run.sh
 
 # Run the measurement tests
 test:

@@ -6,7 +6,7 @@ Rielna trim
 * faster than the default solver with the same figures
 .option klu
 
-.param iref_val=94.5u tramp=20n restore=0
+.param iref_val=94.5u tramp=20n restore=0 wave=0
 .param codein4=0 codein3=0 codein2=0 codein1=0 codein0=0 loadat=0
 
 * 50 ohm ports
@@ -16,8 +16,10 @@ rload rf_out 0 50
 * flags for the control block
 vflag restore_flag 0 {restore}
 vrail rail_ref 0 {vdd_lo/2}
+vwave wave_flag 0 {wave}
 
-.save @l.xdut.xlc.lseries[i] trim_done trim_fail cd0 cd1 cd2 cd3 cd4 half_d start_pad restore_flag rail_ref
+.save @l.xdut.xlc.lseries[i] trim_done trim_fail cd0 cd1 cd2 cd3 cd4 half_d start_pad restore_flag rail_ref wave_flag
++ xdut.vsense xdut.vref xdut.strobe
 
 .control
 set num_threads=1
@@ -36,6 +38,13 @@ let err = abs(signed_err)
 echo "pretrim_err_pct = $&pretrim_err"
 echo "icore_signed_err_pct = $&signed_err"
 echo "icore_err_pct = $&err"
+
+* write the search for the datasheet's plot, only when asked
+if wave_flag[0] > 0.5
+  set wr_vecnames
+  set wr_singlescale
+  wrdata trim_wave.txt icore v(xdut.vsense) v(xdut.vref) v(xdut.strobe) v(cd4) v(cd3) v(cd2) v(cd1) v(cd0) v(trim_done)
+end
 
 * cycles from the trim_start edge to trim_done
 * A failed measure stops the run here, so a search that never ends fails.

@@ -303,13 +303,44 @@ The macro's own row failed for a cell with no layout
    bench sees of a line.
 
 CI grew past 30 minutes
-   The CI runs on the extracted macro took 37 and 35 minutes on 8 cores. The
-   extraction gives every finger its own device, so the DAC alone brings
-   about 330 PSP instances against 60 in the schematic, and the trim bench's
-   102 transients carry most of the time. KLU in the transient and DC
-   benches gained about a fifth on a trim deck. Drawing the hv devices with
-   fewer, wider fingers is the next step. Not mended yet: it stands in the
-   pending list.
+   The CI runs on the extracted macro took 37 and 35 minutes on 8 cores,
+   with 263 CPU minutes in the second, 165 of them in the trim bench's 102
+   transients (about 97 s each against 90 s planned). The extraction gives
+   every finger its own device, so the DAC alone brings 336 PSP instances
+   against 60 in the schematic. Three changes were tried on trim decks. KLU
+   in the transient and DC benches gained about a fifth and was kept. A
+   maximum step of 200 ps in place of 50 ps gave the same figures in the same
+   time at fast_cold and slow_hot (three seeds each), because the step is set
+   by the clock edges and the error control. Joining the parallel fingers of
+   the extracted netlist (``layout/join_devices.py``) into 47 instances cut a
+   trim run to about 50 s with the same code and current at tt, and is now
+   the netlist that every bench of the main configuration simulates.
+
+Fingers joined as one ng device lost a third of their drain admittance
+   The first join wrote each group of parallel fingers as one instance with
+   ng fingers and the summed width, as the schematic does. S21 from ``.sp``
+   then fell by 0.22 dB at tt and K rose from 1.94 to 2.10 with the same
+   operating point. A 32-finger hv NMOS written with ng=32 had 0.62 times the
+   60 GHz drain admittance of its 32 extracted fingers, and it hangs on vb1.
+   The join now writes m copies of one finger, which gave the fingers' current
+   and admittance to ten digits in the same test, and S21, NF, S11 and K at
+   tt within 0.005 dB and 0.003 of the unjoined netlist.
+
+The model bench found no kit buffers
+   A command bench's netlist carries only the listed cells, not the kit's
+   standard cells that signoff adds to a plain deck, so the first transistor
+   run of the ``model`` bench stopped at the unknown subcircuit
+   ``sg13g2_buf_1``. The bench now includes the kit's standard-cell netlist
+   itself. Its failure pattern also missed ngspice's "Timestep too small" by
+   case, and now matches it in any case.
+
+The flow's slack could read as a pass with no constraint applied
+   OpenSTA only warns when an SDC line names no object, and then reports an
+   infinite slack, which a bare reading takes as met. The flow's own final
+   metrics also give one worst slack over both corners, not one for each.
+   The flow script now times the routed netlist with its SPEF at each corner
+   alone, stops when ``check_setup`` finds an unclocked register or an
+   unconstrained endpoint, and refuses a slack above 1000 ns.
 
 A line-tuning deck read every line in henries
    The scratch decks that searched the line values on the extracted macro

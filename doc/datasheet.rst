@@ -1,0 +1,621 @@
+Datasheet
+=========
+
+Rielna is a 60 GHz receive low-noise amplifier, delivered as a hard macro for
+the IHP SG13G2 SiGe BiCMOS process. It gives at least 10 dB of gain at a noise
+figure below 7 dB from a 2.25 to 2.75 V RF rail, and it carries its own
+production trim of the bias current.
+
+Two npn13G2 common-emitter stages are stacked on one 3 mA bias current (a
+current-reuse cascade). The lower stage (Q1) is matched to 50 ohm by its
+input line and its emitter line. A MIM capacitor grounds the upper emitter
+for RF, and a coupling capacitor carries the lower collector to the upper
+base, so the upper device (Q2) amplifies as a second common emitter rather
+than acting as a cascode. Each base is fed through a resistor in series with
+a tank that resonates at 60 GHz, which keeps the amplifier stable below the
+band at little cost in noise.
+
+The bias current comes from a bandgap-referenced current source on vcc_rf.
+It holds the current over supply and temperature but not over process, so
+the design contains a trim loop: a replica of the stack scaled to one
+eighth, a 5-bit sink DAC at the bias mirror, a StrongARM comparator and a
+successive-approximation search in SystemVerilog. On the tester the search
+compares the replica's sense voltage with a reference current forced into a
+matched resistor. The code found there is stored off chip and loaded at
+every power-up.
+
+The drawn macro (``rielna_macro``) contains the core, the bias mirror with
+the replica and the matched resistor array, and the DAC. It measures
+262.8 um by 258.7 um (67,986 um2). The seven lines, the bias reference, the
+comparator and the kit buffers between the logic and the DAC are placed
+outside it, in the top level (``rielna``). The Layout document describes the
+floorplan and the checks of the drawn macro.
+
+Block diagram
+-------------
+
+The signal path is drawn below with Q1 at the bottom of the stack. Lines in
+brackets are outside the macro, and the base feeds S1 and S2 each hold a
+tank line (Lt1, Lt2) outside it too.
+
+::
+
+                               vcc_rf
+                                 |
+                                [Lc]
+                                 |
+                                 c2 --[Lo]-- Cout -- rf_out
+                                 |
+          vb2 -- S2 -- b2 ----- Q2
+                       |         |
+                       |        mid -- Cm -- gnd
+                       Cc        |
+                       |        [Ls]
+                       |         |
+                       +------- c1
+                                 |
+    rf_in -- Cin -- [Lg] -- b1 -- Q1
+                            |    |
+          vb1 -- S1 --------+   [Le]
+                                 |
+                                edc -- RE, CE -- gnd
+
+The trim loop sets the current that the bias mirror at vb1 gives the stack.
+
+::
+
+    bias reference -- ibias --> vb1 (QD, RD) <-- sink -- trim DAC <-- idac -- bias reference
+                                 |                          ^
+                           replica QR1, Rs                  +-- code[4:0], half --+
+                                 |                                                |
+                               vsense ---+                                    trim_sar
+                                         +-- comparator -- comp ----------------> |
+    iref -- Rref = 4 Rs -- vref ---------+      ^                                 |
+                                                +-------------- strobe -----------+
+
+Pins
+----
+
+Macro
+~~~~~
+
+The macro's pins are those of ``cells/rielna_macro.spice``. Every line named
+below must be supplied outside the macro (see Lines).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Direction
+     - Rail
+     - Function
+   * - rf_in
+     - in
+     - RF
+     - 50 ohm input, AC-coupled by Cin (51 fF)
+   * - rf_out
+     - out
+     - RF
+     - 50 ohm output, AC-coupled by Cout (36 fF), with 2.5 kohm to gnd
+   * - g1
+     - analog
+     - RF
+     - Cin's inner end, to Lg
+   * - b1
+     - analog
+     - RF
+     - base of Q1, the far end of Lg and of the tank line Lt1
+   * - t1
+     - analog
+     - RF
+     - tank node of Q1's base feed, to Lt1
+   * - e1
+     - analog
+     - RF
+     - emitter of Q1, to Le
+   * - edc
+     - analog
+     - RF
+     - DC emitter node (RE with its bypass CE), the far end of Le
+   * - c1
+     - analog
+     - RF
+     - collector of Q1, to Ls
+   * - mid
+     - analog
+     - RF
+     - emitter of Q2, grounded for RF by Cm, the far end of Ls
+   * - b2
+     - analog
+     - RF
+     - base of Q2, the far end of Lt2
+   * - t2
+     - analog
+     - RF
+     - tank node of Q2's base feed, to Lt2
+   * - c2
+     - analog
+     - RF
+     - collector of Q2, to Lc and Lo
+   * - o2
+     - analog
+     - RF
+     - output match node, the far end of Lo
+   * - vsense
+     - out
+     - analog
+     - replica sense voltage, filtered by 1 kohm and 2 pF, to the comparator
+   * - vref
+     - out
+     - analog
+     - iref times Rref, filtered by 1 kohm and 2 pF, to the comparator
+   * - iref
+     - in
+     - analog
+     - tester's reference current into Rref (four times Rs)
+   * - vb1
+     - in
+     - analog
+     - bias mirror node, fed by ibias (about 495 uA at tt) from the bias
+       reference
+   * - idac
+     - in
+     - analog
+     - DAC reference current (about 102 uA at tt). Each unit sink carries
+       idac/16
+   * - d4 to d0
+     - in
+     - vdd_lo
+     - DAC code, d4 the MSB. A higher code sinks more current and lowers
+       the core current
+   * - dh
+     - in
+     - vdd_lo
+     - half-unit sink, on after a search or a load
+   * - vcc_rf
+     - supply
+     - 2.25 to 2.75 V
+     - core, replica and bias mirror, with 15 pF of decoupling in the macro
+   * - vdd_lo
+     - supply
+     - 1.08 to 1.32 V
+     - DAC switches and cascode gates, with 2.8 pF of decoupling at the DAC
+   * - gnd
+     - ground
+     -
+     - one ground for every block
+
+Lines
+~~~~~
+
+Each line is a lumped series inductance with a Q of 15 at 60 GHz, and its
+series resistance is also its DC resistance. Lg, Le, Ls and Lc carry DC, and
+the replica's Rs and base feeds contain copies of their resistance, so you
+must keep these values when you draw the lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 18 18 28
+
+   * - Line
+     - Between
+     - Inductance
+     - Resistance
+     - Role
+   * - Lg
+     - g1 and b1
+     - 148 pH
+     - 3.72 ohm
+     - input match
+   * - Lt1
+     - t1 and b1
+     - 150 pH
+     - 3.77 ohm
+     - tank of Q1's base feed
+   * - Le
+     - e1 and edc
+     - 52 pH
+     - 1.31 ohm
+     - emitter degeneration of Q1
+   * - Ls
+     - c1 and mid
+     - 114 pH
+     - 2.87 ohm
+     - interstage
+   * - Lt2
+     - t2 and b2
+     - 150 pH
+     - 3.77 ohm
+     - tank of Q2's base feed
+   * - Lc
+     - c2 and vcc_rf
+     - 97 pH
+     - 2.44 ohm
+     - collector load of Q2
+   * - Lo
+     - c2 and o2
+     - 86 pH
+     - 2.16 ohm
+     - output match
+
+Top level
+~~~~~~~~~
+
+The top level (``cells/rielna.spice``) adds the lines, the bias reference,
+the comparator and one kit buffer (sg13g2_buf_1 on vdd_lo) on each signal
+between the logic and the analog blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14 56
+
+   * - Pin
+     - Direction
+     - Rail
+     - Function
+   * - rf_in, rf_out
+     - in, out
+     - RF
+     - 50 ohm RF ports, AC-coupled
+   * - vcc_rf
+     - supply
+     - 2.25 to 2.75 V
+     - core, replica, bias mirror and bias reference
+   * - vdd_lo
+     - supply
+     - 1.08 to 1.32 V
+     - comparator, DAC switches, buffers and logic
+   * - gnd
+     - ground
+     -
+     - one ground for every block
+   * - iref
+     - in
+     - analog
+     - tester's reference current
+   * - code_d4 to code_d0
+     - in
+     - vdd_lo
+     - DAC code from the logic's code outputs
+   * - half_d
+     - in
+     - vdd_lo
+     - half-unit enable from the logic
+   * - strobe_d
+     - in
+     - vdd_lo
+     - comparator clock from the logic
+   * - comp_d
+     - out
+     - vdd_lo
+     - comparator decision to the logic, high when the core current is
+       too high
+
+Trim logic
+~~~~~~~~~~
+
+The trim logic is ``trim_sar`` in ``rtl/trim_sar.sv``. It runs on vdd_lo in
+one clock domain. Its ports ``code``, ``half``, ``strobe`` and ``comp`` join
+the top level's code_d, half_d, strobe_d and comp_d, and the rest are chip
+pins. The Trim logic document gives its search sequence cycle by cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 100 MHz trim clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - trim_start
+     - in
+     - a rising edge starts a search (synchronised inside)
+   * - trim_load
+     - in
+     - a rising edge loads trim_code_in (synchronised inside)
+   * - trim_code_in[4:0]
+     - in
+     - stored code to load
+   * - comp
+     - in
+     - comparator decision
+   * - code[4:0]
+     - out
+     - DAC code, read out as trim_code[4:0]. It shows the trial code during
+       a search
+   * - half
+     - out
+     - half-unit sink enable
+   * - strobe
+     - out
+     - comparator clock, high for one cycle for each bit of a search
+   * - trim_done
+     - out
+     - high once the code is final, after a search or a load
+   * - trim_fail
+     - out
+     - high when a search ended on 00000 or 11111
+
+Trim logic registers
+--------------------
+
+The logic has no register interface. Its state is held in the flip-flops
+below, which ``rst_n`` sets to their reset values, and only ``code``,
+``trim_done`` and ``trim_fail`` can be read on pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 64
+
+   * - Register
+     - Width
+     - Reset
+     - Function
+   * - start_sync
+     - 3
+     - 111
+     - synchroniser of trim_start. It resets high, so a trim_start that is
+       already high when rst_n is released starts no search
+   * - load_sync
+     - 3
+     - 111
+     - synchroniser of trim_load, reset high for the same reason
+   * - phase
+     - 2
+     - IDLE
+     - search step: IDLE, TRIAL, SETTLE or DECIDE
+   * - trial_bit
+     - 5
+     - 10000
+     - the bit on trial, one hot
+   * - code
+     - 5
+     - 10000
+     - DAC code
+   * - half
+     - 1
+     - 0
+     - half-unit sink, set at the end of a search and by a load
+   * - strobe
+     - 1
+     - 0
+     - comparator clock, high in the DECIDE step only
+   * - trim_done
+     - 1
+     - 0
+     - code final
+   * - trim_fail
+     - 1
+     - 0
+     - search ended on a rail code, cleared by a new search or a load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Typical
+   * - vcc_rf
+     - 2.25 to 2.75 V
+     - 2.5 V
+   * - vdd_lo
+     - 1.08 to 1.32 V
+     - 1.2 V
+   * - Temperature
+     - -20 to 85 C
+     - 27 C
+   * - Trim clock
+     - 100 MHz
+     -
+   * - RF source and load
+     - 50 ohm
+     -
+
+The figures are verified at the four corners below, except where a row names
+tt only. The headroom and stored-code rows also run at both ends of the
+temperature range on each corner's process and supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 14 14 22
+
+   * - Corner
+     - MOS
+     - HBT, resistors, MIM
+     - vcc_rf
+     - vdd_lo
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 2.5 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 2.25 V
+     - 1.08 V
+     - -20 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 2.25 V
+     - 1.08 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 2.75 V
+     - 1.32 V
+     - -20 C
+
+The testbenches drive the circuit as a chip would. Each supply comes through
+a bond wire of 1 nH and 0.5 ohm onto the macro's own decoupling, the RF ports
+are 50 ohm, the clock and the digital inputs pass through kit buffers, and
+iref is a current source with 1 Mohm and 2 pF beside it. The Crossings
+document gives the same benches once at the crossings of supply, temperature
+and process, run on the schematic before the macro was drawn.
+
+Electrical characteristics
+--------------------------
+
+The tables below are generated by ``doc/figures.py`` from a run of ``signoff
+run`` on ``signoff/rielna.toml`` and on ``signoff/rielna_macro.toml``, and the
+run is named right above them (a CI run is ``.ci/run`` on a fresh clone). The
+bench column names the testbench in that run. Worst is taken over the four
+corners, both temperature ends where the row asks for them, and 20 mismatch
+seeds where the row has samples. It is the value farthest on the wrong side of
+the limit, and a row with a window or with no limit gives both ends. Where tt
+has seeds or temperature points, the tt column gives their range. A row that
+misses its limit is marked unmet.
+
+The source column gives the netlist that made the figure. "Extracted layout"
+is the macro's extracted netlist (devices and wiring capacitance, no wire
+resistance) with the bias reference, the comparator, the lines and the kit
+buffers around it as schematics with estimated wire loads. "Schematic" is a
+bench with no drawn block in it, "model" is the Verilog-A channel model fitted
+at the same corner, "RTL" is a logic simulation, "routed layout" is the trim
+logic after the OpenROAD flow and "layout" is a check of the drawn macro
+itself.
+
+After a run, you regenerate the tables with ``python3 doc/figures.py LABEL``,
+where LABEL names the run. It reads ``build/signoff`` unless ``--runs`` names
+another folder. It stops with an error when a row of either configuration has
+no figure in the run, or when the run holds a row that its tables do not list.
+With ``--allow-missing`` it prints a row that the run lacks as not measured
+instead.
+
+.. include:: electrical.rst
+
+Unmet rows
+~~~~~~~~~~
+
+Two rows of the plan's own budgets are not met. Every limit of the
+specification in the tables above is met.
+
+- S21 at 60 GHz is 10.6 dB at slow_hot against the plan's 12 dB budget (the
+  specification asks for 10 dB). It is met at tt, slow_cold and fast_cold.
+  Three retunes of the lines were recorded without reaching it, and a search
+  of the seven lines on the extracted netlist gained 0.17 dB at slow_hot for
+  0.46 dB lost at tt, which was not adopted.
+- One DAC LSB spans 1.43% (slow_hot) to 1.89% (fast_cold) of the 3 mA target
+  against the plan's 1.5% to 1.8%. The LSB is a fixed fraction of ibias,
+  which follows the process spread of the rppd resistors. The searched code
+  still stays within 2 to 29 at every corner and seed, as the Design review
+  document works out for 3 sigma in its section on the centring of the code
+  window.
+
+Outside the four corners, the crossings run on the schematic before the
+macro was drawn (Crossings document, section The misses) missed four of
+the plan's limits and none of the specification's. At ss transistors with
+bcs passives, 85 C and 2.25 V, the bias reference settled in 71.5 ns against
+60 ns and S21 was 10.91 dB against the 12 dB budget. At ff transistors with
+wcs passives, -20 C and 2.75 V, the least K was 1.032 against 1.2 (1.030 at
+code 0). At ff transistors with bcs passives, 85 C and 2.25 V, one LSB was
+1.811% against 1.8%.
+
+Curves
+------
+
+The curves below are at the trimmed code. Their data are in ``doc/data``,
+whose files each name the run and the commit that made them. ``python3
+doc/curves.py collect`` reads the runs and ``python3 doc/curves.py plot``
+draws the figures. The RF curves come from ``signoff sim -j 3
+signoff/rielna.toml rf --corner tt,slow_cold,slow_hot,fast_cold --out
+build/datasheet/rf`` on commit c4ed4ee with uncommitted changes in the
+testbenches (the trim testbench's wave switch). The run's RF figures agree with
+the CI run's in the tables above to the digits given.
+
+.. image:: sparameters.png
+
+S21 and S11 from 1 to 120 GHz at the four corners, from the ``rf`` run above
+(extracted layout). The grey lines mark the 10 dB and -8 dB limits and the
+band marks 58 to 62 GHz.
+
+.. image:: noise_figure.png
+
+Noise figure for a 50 ohm source at 290 K from 55 to 65 GHz at the four
+corners, from ``.noise`` in the same run (extracted layout).
+
+.. image:: stability.png
+
+Rollett K and B1 from 1 to 120 GHz at the four corners, from the same run
+(extracted layout).
+
+.. image:: trim_search.png
+
+The search at tt, sampled once a clock cycle, from ``signoff sim
+signoff/rielna.toml trim --corner tt --samples 0 --at wave=1 --out
+build/datasheet/trim`` (extracted layout, the case with the power cycle,
+whose first transient is the plain search). The supplies ramp in the first
+20 ns, rst_n is released at 40 ns and trim_start rises at 100 ns. The search
+ends on code 17 after 18 cycles with the core current 0.38% below 3 mA. The
+band marks 7% about the target and the dots mark the five decisions.
+
+.. image:: layout.png
+   :width: 600
+
+The drawn macro, plotted by ``make plot`` from the GDS that ``make gds``
+drew at commit 3957ffb.
+
+Trim procedure
+--------------
+
+The trim sets the core current to 3 mA once, on the tester. It must run with
+vcc_rf at 2.5 V and at 27 C, because the stored code is verified for a search
+at those conditions. The steps follow the ``trim`` testbench.
+
+#. Apply vcc_rf (2.25 to 2.75 V, 2.5 V for the trim) and vdd_lo (1.08 to
+   1.32 V). The testbench ramps both in 20 ns.
+#. Start the 100 MHz clock and hold rst_n low with trim_start and trim_load
+   low. Release rst_n. The code is then 10000 with the half unit off. Because
+   the synchronisers reset high, a trim_start or trim_load that is already
+   high when rst_n is released is not taken for an edge.
+#. Force the reference current into iref and hold it until trim_done. The
+   testbenches force 94.5 uA from a source with 1 Mohm and 2 pF beside it.
+   With that current the core current where vsense meets vref is within
+   0.05% of 3 mA at tt and 0.35% at slow_hot (the macro_dc row). The plan
+   sets the tester current at the core target over 32 (93.75 uA) less the
+   offsets of the tester's impedance and the line resistance, about 93.4 uA.
+   Every figure in this datasheet is for 94.5 uA. Note that an error in iref
+   moves the trimmed core current by the same fraction.
+#. Raise trim_start once the bias reference has settled, which takes at
+   most 60 ns after vcc_rf passes 2.25 V (start-up rows). The testbench
+   raises it 100 ns after the supplies start their 20 ns ramp, about 80 ns
+   after vcc_rf passes 2.25 V and 60 ns after rst_n is released.
+#. Wait for trim_done. It rises 18 clock cycles after the trim_start edge
+   in every run (limit 20). During the search trim_code shows the trial
+   codes.
+#. Read trim_code[4:0] and trim_fail.
+#. Reject the part when trim_fail is high or when trim_done has not risen
+   20 cycles after the trim_start edge. trim_fail rises with trim_done when
+   the search ends on 00000 or 11111. A missing reference current gives
+   11111 (the row with no tester current), and a code on either rail means
+   that the part is out of the trim range. Codes 1 and 30 raise no flag.
+   Sign-off holds every searched code within 2 to 29 at every corner and
+   seed, so a part that ends on 1 or 30 lies outside every verified case.
+#. Store the 5-bit code in the system's non-volatile memory. The macro holds
+   no memory, and rst_n returns the DAC to 10000.
+#. At every power-up, apply the supplies, release rst_n with the clock
+   running, drive trim_code_in[4:0] with the stored code and raise trim_load.
+   Hold trim_code_in steady for at least three clock cycles after the
+   trim_load edge, because the code is sampled on the third clock edge.
+   trim_done then rises with the code on the DAC and the half unit on, and
+   trim_fail is cleared. The code is held until rst_n, the next search or the
+   next load.
+
+A code found this way holds the core current within 3.3% of 3 mA at every
+corner's supply, at -20 C and at 85 C (stored-code row). Every testbench
+keeps the tester current on iref, including the power cycle with trim_load,
+so operation with iref left open has not been simulated.

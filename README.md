@@ -112,15 +112,19 @@ On a machine with the tools listed below, from the repository's root:
     make setup
     make check
 
-`make setup` installs the Python packages that the measurement code imports (scikit-rf and
-pytest, from `requirements.txt`). `make check` builds the trim logic for ngspice's d_cosim,
-draws the macro's GDS with KLayout, runs the pytest suite, and then runs `signoff run` on
-every configuration in `signoff/`: `rielna_macro.toml` checks the drawn macro alone (DRC,
-LVS, extraction and its own row), and `rielna.toml` runs every bench on the extracted macro. CI
-runs the same two commands in `.ci/run`, which also installs the system packages and prints
-`signoff/pending` at the end.
+`make setup` installs the Python packages that the project imports (numpy, scikit-rf, pytest
+and matplotlib, from `requirements.txt`). `make check` builds the trim logic for ngspice's
+d_cosim, compiles the channel model with OpenVAF, draws the macro's GDS with KLayout, extracts
+it and joins its parallel fingers, runs the pytest suite, and then runs `signoff run` on every
+configuration in `signoff/`: `rielna_macro.toml` checks the drawn macro alone (DRC, LVS,
+extraction and its own rows), and `rielna.toml` runs every bench on the extracted macro, the
+channel model's bench and the logic's OpenROAD flow. CI runs the same two commands in
+`.ci/run`, which also installs the system packages and prints `signoff/pending` at the end.
 
-While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner.
+While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner, and
+`make flow` takes the trim logic through the OpenROAD flow alone. `make curves` runs the rf
+bench at the four corners and the trim bench at tt, collects the datasheet's curve data into
+`doc/data/` and plots them; `make plot` plots again from the committed data and the GDS.
 `make crossings` runs each block's shortest bench at the crossings of supply, temperature and
 process (see the Crossings document). It is run once by hand and not in CI.
 
@@ -135,7 +139,10 @@ process (see the Crossings document). It is run once by hand and not in CI.
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | device models and standard cells |
 | Python 3.11, numpy, scikit-rf, pytest | the RF measurement code `rfmeas/` and its tests |
 | KLayout 0.30 with the kit's PCells | the macro's layout (`layout/`), run as `klayout -zz` |
-| Magic and netgen | LVS and capacitance extraction of the macro, run by `signoff` |
+| Magic and netgen | LVS and capacitance extraction of the macro, run by `signoff` (also through `signoff extract` for the joined netlist) |
+| OpenVAF | compiles the Verilog-A channel model `model/rielna_lna.va` for ngspice |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys with `read_slang` | the trim logic from RTL to a routed block (`flow/`) |
+| matplotlib | the datasheet's curves (`doc/curves.py`), outside CI |
 | make, patch | the build, and the planted faults that `signoff` applies |
 
 ## Repository
@@ -144,8 +151,11 @@ process (see the Crossings document). It is run once by hand and not in CI.
 |---|---|
 | `cells/` | one block a file: `lna_core`, `bias_replica`, `trim_dac`, `bias_reference`, `comparator`, the macro `rielna_macro`, the top `rielna`, the lumped `line` and the estimated wire loads |
 | `rtl/` | `trim_sar.sv` and the cosimulated top `trim_sar_cosim.sv` |
-| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `settle`, `function`, `reference` and `comparator`, and the loop-gain script `reference_loop.py` with its deck |
+| `model/` | the Verilog-A channel model and its fit `fit.py` |
+| `flow/` | the OpenROAD flow script of the trim logic, its settings and constraints |
+| `layout/` | the KLayout scripts that draw the macro, its plot, and `join_devices.py`, which joins the extracted netlist's parallel fingers |
+| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `settle`, `function`, `reference`, `comparator` and `macro_dc`, the loop-gain script `reference_loop.py` and the channel model's bench `model.py`, each with its decks |
 | `rfmeas/` | Touchstone and `.noise` readers, S21, S11, K, B1 and NF at 290 K |
 | `tests/` | pytest cases, the logic testbenches and the planted faults |
 | `signoff/` | the sign-off configuration, its copy of the locked limits, the pending list, and the crossings configuration in `signoff/crossings/` |
-| `doc/` | the design review, the design failures, and pages on the logic, the comparator and the measurements |
+| `doc/` | the datasheet with its curves and their data (`curves.py`, `data/`), the design review, the design failures, and pages on the layout, the logic, the bias reference, the comparator, the crossings and the measurements |
