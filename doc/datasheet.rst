@@ -501,29 +501,36 @@ instead.
 Unmet rows
 ~~~~~~~~~~
 
-Two rows of the plan's own budgets are not met. Every limit of the
-specification in the tables above is met.
+Every limit of the specification at the four corners is met. Two rows of the
+plan's own budgets and one stretch row are not.
 
 - S21 at 60 GHz is 10.6 dB at slow_hot against the plan's 12 dB budget (the
   specification asks for 10 dB). It is met at tt, slow_cold and fast_cold.
-  Three retunes of the lines were recorded without reaching it, and a search
-  of the seven lines on the extracted netlist gained 0.17 dB at slow_hot for
-  0.46 dB lost at tt, which was not adopted.
-- One DAC LSB spans 1.43% (slow_hot) to 1.89% (fast_cold) of the 3 mA target
-  against the plan's 1.5% to 1.8%. The LSB is a fixed fraction of ibias,
-  which follows the process spread of the rppd resistors. The searched code
-  still stays within 2 to 29 at every corner and seed, as the Design review
-  document works out for 3 sigma in its section on the centring of the code
-  window.
+  The gain at the slow end is held down by K at fast_cold. Three retunes of
+  the lines and the core's passives, each recorded with its figures, reached
+  at most 11.4 dB on the schematic, and a search of the seven lines on the
+  extracted netlist gained 0.17 dB at slow_hot for 0.46 dB lost at tt.
+- One DAC LSB spans 1.43% (slow_hot) to 1.89% (fast_cold) of the 3 mA
+  target against the plan's 1.5% to 1.8%. The LSB is a fixed fraction of
+  ibias, which follows the process spread of the rppd resistors. The kit's
+  rppd spreads 1.22 : 1 between its resistor corners on its own, against the
+  window's 1.2 : 1, and three recorded changes to the reference's mix left
+  the spread at 1.27 : 1 or more. The searched code still stays within 2 to
+  29 at every corner and seed, as the Design review document works out for
+  3 sigma in its section on the centring of the code window.
+- The input 1 dB compression point of the model is -22.0 dBm at fast_cold
+  against the stretch aim of -20 dBm, where the gain is highest (17.2 dB).
+  Two extra tones of the model bench's transistor deck at that corner (-22
+  and -19 dBm, run once outside sign-off) compressed the transistors by
+  1.13 and 2.47 dB against the model's 1.01 and 2.14 dB, which puts their
+  compression near -22.3 dBm, so the model is about 0.3 dB optimistic there.
 
-Outside the four corners, the crossings run on the schematic before the
-macro was drawn (Crossings document, section The misses) missed four of
-the plan's limits and none of the specification's. At ss transistors with
-bcs passives, 85 C and 2.25 V, the bias reference settled in 71.5 ns against
-60 ns and S21 was 10.91 dB against the 12 dB budget. At ff transistors with
-wcs passives, -20 C and 2.75 V, the least K was 1.032 against 1.2 (1.030 at
-code 0). At ff transistors with bcs passives, 85 C and 2.25 V, one LSB was
-1.811% against 1.8%.
+Outside the four corners, the crossings of supply, temperature and process
+(Crossings document, section The misses) were run once on the extracted
+macro. At ss transistors with bcs passives, 85 C and 2.25 V the gain falls to
+10.02 dB trimmed, 9.91 dB at the stored code and 9.82 dB for the burst in the
+whole circuit, under the specification's 10 dB. At ff transistors with bcs
+passives, 85 C and 2.25 V one LSB is 1.812% against 1.8%.
 
 Curves
 ------

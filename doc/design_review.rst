@@ -68,8 +68,9 @@ that now covers it. The sign-off rows named here are in
        impedance and DAC step errors were not budgeted.
      - medium
      - Half-unit sink after the search, Rs = 8 (RE + Le's DC resistance)
-       with an explicit line copy, iref set for the known offsets, unit
-       sources of 18 um2.
+       with an explicit line copy, iref set for the known offsets, and unit
+       sources of 4.24 um2 (1.06 um by 4 um), the largest that lets idac
+       charge the array within the start-up limit at every crossing.
      - ``trim`` icore_signed_err_pct over 20 seeds at every corner, and the
        ``logic_bench`` case with the threshold on a code boundary.
    * - R7
@@ -201,8 +202,8 @@ cards), except the reference's, which is its own row's budget.
      - 0.28
    * - DAC units at the searched code
      -
-     - under 0.07
-     - under 0.07
+     - under 0.11
+     - under 0.11
    * - Sum of squares
      -
      - 1.51
@@ -212,15 +213,18 @@ The nominal searched code (``headroom`` without mismatch) is 7 at the slow
 process at 2.25 V and 85 C, and 24 at fast_cold at -20 C. The search rounds
 down, so the continuous values lie between 7 and 8 and between 24 and 25.
 Three sigma then reach 2.5 at the slow end, half a code inside the window,
-and 28.1 at the fast end, 0.9 of a code inside it. The 20 seeds of
-``trim_code_range`` gave codes 5 to 11 at slow_hot (sigma 1.43 codes) and 22 to
-26 at fast_cold (sigma 1.07 codes), close to the hand figures, and 20 to 26 at
-fast_cold at 85 C (``trim_fast_hot``).
+and 28.1 at the fast end, 0.9 of a code inside it. In the CI run of commit
+bb0a9a1 (extracted macro) the 20 seeds of ``trim_code_range`` gave codes 4 to
+10 at slow_hot (sigma 1.61 codes) and 22 to 26 at fast_cold (sigma 1.04
+codes), close to the hand figures, and 20 to 25 at fast_cold at 85 C
+(``trim_fast_hot``).
 
 The LSB itself misses the plan's window of 1.5% to 1.8% of the target at
-both ends (1.41% at the slow process at 85 C and 1.96% at fast_cold at -20 C,
-``headroom`` lsb_pct). One LSB is a fixed fraction of ibias, and ibias
+both ends (1.43% at slow_hot and 1.89% at fast_cold, ``headroom`` lsb_pct in
+the same CI run; the hand figures above used 1.41% and 1.96%). One LSB is a fixed fraction of ibias, and ibias
 follows rppd's process spread, so the LSB spreads as the reference does
 (about 1.39 : 1 over the corners against the window's 1.2 : 1). The window
-of codes still holds, as worked above, so the LSB row stands in the pending
-list with these figures.
+of codes still holds, as worked above. Three changes to the reference's mix
+(recorded in ``signoff/attempts``) left the spread at 1.27 : 1 or more, and
+rppd alone spreads 1.22 : 1 between the kit's resistor corners, so the LSB row
+is out of reach and stands in the pending list with these figures.

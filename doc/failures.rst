@@ -238,8 +238,12 @@ The reference started late at a crossing
    vcc_rf passed 2.25 V, against 60 ns. Its gate node, 610 um2 of 6 um long
    lv gates on about 110 uA, settles with a tail near 15 ns behind the mirror
    loop's. Resizing the two mirror-gate capacitors at that crossing moved the
-   figure between 52 and 95 ns, not monotonically, and was not adopted. Not
-   mended yet: it stands in the pending list.
+   figure between 52 and 95 ns, not monotonically, and was not adopted. On
+   the extracted macro the same crossing gave 77.0 ns. The units are now
+   1.06 um by 4 um at the same W/L, which cuts the gate area by 56% and
+   raises a unit's sigma from 0.8% to about 1.2%. The start-up then took
+   53.7 ns at that crossing in a copy of the extracted netlist with the
+   units resized, and the array was redrawn to match.
 
 The vdd_lo decoupling shorted vdd_lo to ground
    The first macro drawing reached each decoupling capacitor's top plate
@@ -314,7 +318,9 @@ CI grew past 30 minutes
    by the clock edges and the error control. Joining the parallel fingers of
    the extracted netlist (``layout/join_devices.py``) into 47 instances cut a
    trim run to about 50 s with the same code and current at tt, and is now
-   the netlist that every bench of the main configuration simulates.
+   the netlist that every bench of the main configuration simulates. The CI
+   run of commit bb0a9a1, with the channel model's bench and the logic's
+   flow added, took 15 min 54 s.
 
 Fingers joined as one ng device lost a third of their drain admittance
    The first join wrote each group of parallel fingers as one instance with

@@ -38,72 +38,52 @@ Everything else is the kit's devices.
 The macro (core, bias and replica, DAC) is drawn and measures 262.8 um by 258.7 um
 (67,986 um2, the LVS figure of `signoff/rielna_macro.toml`). Its layout, ports and checks are
 in the Layout document. Every bench simulates the macro's extracted netlist (devices and wiring
-capacitance); the bias reference, the comparator, the kit buffers and the lines in the same
-decks are schematic, with estimated wire loads on the reference's routes. For that reason
-`signoff` prints "met on the schematic" for every row, and its report lists those cells as
-simulated from their SPICE netlists.
+capacitance, with its parallel fingers joined); the bias reference, the comparator, the kit
+buffers and the lines in the same decks are schematic, with estimated wire loads on the
+reference's routes. For that reason `signoff` prints "met on the schematic" for every row, and
+its report lists those cells as simulated from their SPICE netlists.
 
-All figures below were made by `signoff run` in a CI run (`.ci/run` on a fresh clone with an
-empty HOME) of these sources and copied from its `build/signoff/rielna/spec/values.csv` and
-`build/signoff/rielna_macro/spec/values.csv`. Worst is over the four corners (tt, slow_cold,
-slow_hot, fast_cold), both temperature ends where the row asks for them, and 20 mismatch seeds
-where the row has samples. The source column says which netlist made the figure: "extracted"
-is the extracted macro with the schematic cells around it, "schematic" a bench with no drawn
-block in it.
+The figures below come from the CI run of commit bb0a9a1 (`.ci/run` on a fresh clone with an
+empty HOME), read from its `build/signoff/rielna/spec/values.csv`,
+`build/signoff/rielna_macro/spec/values.csv` and bench logs. The datasheet gives every row of
+both configurations with its source and bench, in tables that `doc/figures.py` generates from
+that run. Worst is over the four corners (tt, slow_cold, slow_hot, fast_cold), both temperature
+ends where the row asks for them, and 20 mismatch seeds where the row has samples.
 
 | figure | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
 | S21 at 60 GHz | at least 10 dB | 14.0 dB | 10.6 dB | slow_hot | extracted |
-| S21 against the plan's budget (pending) | at least 12 dB | 14.0 dB | 10.6 dB | slow_hot | extracted |
+| S21 against the plan's budget (out of reach) | at least 12 dB | 14.0 dB | 10.6 dB | slow_hot | extracted |
 | NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.34 dB | 4.37 dB | slow_hot | extracted |
 | S11, 58 to 62 GHz | at most -8 dB | -19.5 dB | -17.1 dB | fast_cold | extracted |
-| S11, 57 to 64 GHz (stretch) | at most -10 dB | -17.2 dB | -14.3 dB | fast_cold | extracted |
-| least K, 1 to 120 GHz, trimmed (plan: 1.2) | above 1 | 1.94 | 1.50 | fast_cold | extracted |
-| least B1, 1 to 120 GHz, trimmed (plan: 0.1) | above 0 | 0.153 | 0.140 | slow_hot | extracted |
-| least K and B1 at code 0, vdd_lo off | above 1, above 0 | 1.96, 0.153 | 1.50, 0.140 | fast_cold, slow_hot | extracted |
-| S21, NF, S11 at the code stored at 2.5 V and 27 C | 10 dB, 7 dB, -8 dB | 14.0, 3.34, -19.5 dB | 10.4, 4.39, -17.1 dB | slow_hot, slow_hot, slow_cold | extracted |
-| largest Vce of Q1 and Q2 | at most 1.6 V | 1.11 V | 1.33 V | fast_cold, 85 C | extracted |
-| least Vce above the fT knee | at least 0 V | 0.65 V | 0.41 V | slow_cold, 85 C | extracted |
-| largest Vce, untrimmed states | at most 1.6 V | 1.12 V | 1.33 V | fast_cold, 85 C | extracted |
-| largest lv NMOS Vds in the DAC | at most 1.32 V | 0.47 V | 0.62 V | fast_cold, 85 C | extracted |
+| least K and B1, 1 to 120 GHz, trimmed and at code 0 | above 1, above 0 | 1.94, 0.153 | 1.50, 0.140 | fast_cold, slow_hot | extracted |
 | power, both rails, after the search | at most 18 mW | 10.7 mW | | tt only | extracted |
-| core current error after the search | at most 7% (aim 2.5%) | 2.1% | 3.5% | fast_cold, seed 6 | extracted |
+| core current error after the search | at most 7% | 0.1% to 2.0% | 2.7% | slow_hot, seed 20 | extracted |
 | search length | at most 20 cycles | 18 | 18 | every run | extracted |
-| core current error before the search (reported) | none | -0.3% to 6.8% | -14.0% to 20.9% | slow_hot, fast_cold | extracted |
-| final code | 2 to 29 | 15 to 20 | 4 to 27 | slow_hot, fast_cold | extracted |
-| trim_fail with no tester current | raised | raised | | tt only | extracted |
-| core current after power cycle and trim_load | within 7% | 0.00% | | tt only | extracted |
-| trim_fail, fast process at 2.75 V and 85 C | low | | low in 20 seeds | fast_cold, 85 C | extracted |
-| stored code held over supply and temperature | within 7% | 1.6% to 2.1% | 3.3% | slow_cold and slow_hot, 85 C | extracted |
-| one DAC LSB, share of 3 mA (pending) | 1.5% to 1.8% | 1.65% | 1.43% to 1.89% | slow_hot, fast_cold | extracted |
-| trial bit at its strobe against its final value | within 0.5 LSB | 0.022 LSB | 0.12 LSB | slow_hot | extracted |
-| reference: ibias over 2.25 to 2.75 V | at most 1% | 0.45% | 0.51% | slow_hot | extracted |
-| reference: ibias over -20 to 85 C | at most 3% | 1.19% | 1.19% | slow_hot | extracted |
-| reference: mirror loop gain, T at 1 kHz and largest \|T\| | 0.05 to 0.5 | 0.328 | 0.330 | slow_hot | schematic |
-| reference: start-up on a 20 ns ramp | at most 60 ns | 45.5 ns | 57.7 ns | slow_hot | extracted |
-| reference: start-up on a 100 us ramp | at most 60 ns | 0 ns | 0 ns | every corner | extracted |
-| reference: ibias sigma/mean, 20 seeds | at most 1.5% | 1.19% | | tt only | extracted |
-| reference: own current | at most 350 uA | 264 uA | 290 uA | fast_cold | extracted |
+| final code | 2 to 29 | 14 to 19 | 4 to 26 | slow_hot, fast_cold | extracted |
+| one DAC LSB, share of 3 mA (out of reach) | 1.5% to 1.8% | 1.65% | 1.43% to 1.89% | slow_hot, fast_cold | extracted |
 | 60 GHz burst gain, whole circuit | at least 10 dB | 13.7 dB | 10.3 dB | slow_hot | extracted |
-| output before the burst | at most -60 dBm | -128.4 dBm | -122.5 dBm | fast_cold | extracted |
-| comparator offset sigma, 20 seeds | at most 1.5 mV | 0.94 mV | | tt only | schematic |
-| comparator decision, 1 mV overdrive | at most 5 ns | 2.2 ns | 3.3 ns | slow_hot | schematic |
-| comparator polarity errors | 0 | 0 | 0 | every corner | schematic |
-| logic testbench failures | 0 | 0 | | no corner | RTL |
-| logic outputs unknown after reset | 0 | 0 | | no corner | RTL |
-| macro alone: core current where vsense meets vref, against 3 mA | within 0.5% | -0.05% | -0.35% | slow_hot | extracted |
+| reference start-up, 20 ns ramp | at most 60 ns | 45.7 ns | 57.8 ns | slow_hot | extracted |
+| model S21 against the transistors at 60 GHz | at most 1 dB | 0.014 dB | 0.014 dB | tt | model |
+| model S21 at 60 GHz | at least 10 dB | 14.0 dB | 10.6 dB | slow_hot | model |
+| input 1 dB compression (stretch, unmet) | at least -20 dBm | -18.7 dBm | -22.0 dBm | fast_cold | model |
+| logic slack, slow and fast corner, 5% derate | at least 0 ns | 0.36, 0.09 ns | | flow's own corners | routed logic |
+| violations left by the detailed router | 0 | 0 | | | routed logic |
 | macro area | at most 100,000 um2 | 67,986 um2 | | | layout |
 
-The macro's own configuration passed DRC with no errors, LVS with a match, and its planted
-fault (a DAC unit's drain left open in the layout script, caught by LVS). The two planted faults
-of the main configuration, the search logic's and the reference without its start-up branch,
-were both caught (the latter by the start-up row on a 100 us ramp). The whole CI run took
-35 minutes on 8 cores, over the 30 minutes aimed at: the extraction gives every finger of the
-DAC its own device, about 330 PSP instances against 60 in the schematic.
+The trim logic, routed by the stock OpenROAD flow on the IHP platform at 100 MHz, is a block
+of 113.7 um by 113.7 um (12,919 um2, core 5,915 um2) with 136 standard cells. The macro's own
+configuration passed DRC with no errors and LVS with a match. The four planted faults were
+caught: the search logic's (by its testbench), the reference without its start-up branch (by
+the start-up row on a 100 us ramp), a DAC unit's drain left open in the layout (by LVS), and
+the lines Le and Ls exchanged in the top level (by the model's gain, 5.9 to 8.3 dB over the
+corners). The CI run
+took 15 min 54 s on 8 cores.
 
-The Verilog-A model and the OpenROAD flow of the logic are not built yet, so their rows stand in
-`signoff/pending` with the S21 budget, the LSB window, the crossings' misses (run on the
-schematic) and the CI time.
+`signoff/rielna.toml` ends SIGNOFF OPEN on two rows, both out of reach with three recorded
+attempts each in `signoff/attempts/`: the plan's S21 budget of 12 dB at slow_hot and the plan's
+LSB window. `signoff/rielna_macro.toml` ends SIGNOFF PASS. `signoff/pending` also lists the
+misses of the crossings run (Crossings document), which is made once outside CI.
 
 ## Quick start
 
