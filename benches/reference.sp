@@ -33,8 +33,8 @@ vidac ref_idac idac 0
 * at the corner's process and temperature. The gauge belongs to the bench.
 fgauge1 0 gauge1 vidac 1
 fgauge2 0 gauge2 vidac {64/63}
-xgauge1 gauge1 gauge1 0 0 sg13_lv_nmos w=16.96u l=4u ng=16 as=3.54p ad=3.222p ps=26.92u pd=23.12u
-xgauge2 gauge2 gauge2 0 0 sg13_lv_nmos w=16.96u l=4u ng=16 as=3.54p ad=3.222p ps=26.92u pd=23.12u
+xgauge1 gauge1 gauge1 0 0 sg13_lv_nmos w=25.6u l=6u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
+xgauge2 gauge2 gauge2 0 0 sg13_lv_nmos w=25.6u l=6u ng=16 as=5.344p ad=4.864p ps=35.48u pd=31.68u
 
 * macro with its lines, the DAC at code 11111 with the half unit on
 xmacro rf_in rf_out g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vsense vref iref vb1 idac

@@ -528,9 +528,10 @@ plan's own budgets and one stretch row are not.
 Outside the four corners, the crossings of supply, temperature and process
 (Crossings document, section The misses) were run once on the extracted
 macro. At ss transistors with bcs passives, 85 C and 2.25 V the gain falls to
-10.02 dB trimmed, 9.91 dB at the stored code and 9.82 dB for the burst in the
-whole circuit, under the specification's 10 dB. At ff transistors with bcs
-passives, 85 C and 2.25 V one LSB is 1.812% against 1.8%.
+10.05 dB trimmed, 9.90 dB at the stored code and 9.82 dB for the burst in the
+whole circuit, under the specification's 10 dB, and the bias reference's
+start-up takes 77.0 ns against 60 ns. At ff transistors with bcs passives,
+85 C and 2.25 V one LSB is 1.811% against 1.8%.
 
 Curves
 ------

@@ -68,9 +68,8 @@ that now covers it. The sign-off rows named here are in
        impedance and DAC step errors were not budgeted.
      - medium
      - Half-unit sink after the search, Rs = 8 (RE + Le's DC resistance)
-       with an explicit line copy, iref set for the known offsets, and unit
-       sources of 4.24 um2 (1.06 um by 4 um), the largest that lets idac
-       charge the array within the start-up limit at every crossing.
+       with an explicit line copy, iref set for the known offsets, unit
+       sources of 18 um2.
      - ``trim`` icore_signed_err_pct over 20 seeds at every corner, and the
        ``logic_bench`` case with the threshold on a code boundary.
    * - R7
@@ -202,8 +201,8 @@ cards), except the reference's, which is its own row's budget.
      - 0.28
    * - DAC units at the searched code
      -
-     - under 0.11
-     - under 0.11
+     - under 0.07
+     - under 0.07
    * - Sum of squares
      -
      - 1.51

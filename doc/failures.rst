@@ -239,11 +239,21 @@ The reference started late at a crossing
    lv gates on about 110 uA, settles with a tail near 15 ns behind the mirror
    loop's. Resizing the two mirror-gate capacitors at that crossing moved the
    figure between 52 and 95 ns, not monotonically, and was not adopted. On
-   the extracted macro the same crossing gave 77.0 ns. The units are now
-   1.06 um by 4 um at the same W/L, which cuts the gate area by 56% and
-   raises a unit's sigma from 0.8% to about 1.2%. The start-up then took
-   53.7 ns at that crossing in a copy of the extracted netlist with the
-   units resized, and the array was redrawn to match.
+   the extracted macro the same crossing gave 77.0 ns. Not mended: it stands
+   in the pending list with the attempts below.
+
+Shorter DAC units loaded vb1 at slow_hot
+   Unit sinks of 1.06 um by 4 um at the same W/L cut the DAC's gate area by
+   56%, and the reference's start-up took 53.7 ns at the slow_bcs_hot
+   crossing and at most 45 ns at the four corners. The array was redrawn
+   (DRC and LVS clean), but the CI run of commit 70fc0de then gave S21 at
+   slow_hot 10.21 dB in place of 10.59 dB with the same code and core
+   current, and 9.78 dB at the code stored at 2.5 V and 27 C, under the
+   specification's 10 dB. K at slow_hot rose from 2.60 to 2.99, so the DAC
+   damped vb1 more at vdd_lo of 1.08 V. The headroom bench also lost its
+   operating point at fast_cold at -20 C. The check made before the redraw
+   had run only the reference, settle and crossings benches. The 6 um units
+   are back, and the start-up at that crossing stays open.
 
 The vdd_lo decoupling shorted vdd_lo to ground
    The first macro drawing reached each decoupling capacitor's top plate

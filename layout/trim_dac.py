@@ -32,12 +32,6 @@ LV_FINGERS = {"h": 1, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "r": 16}
 
 # Array pitch
 COLUMN, ROW = 7.4, 2.6
-
-# Unit sink
-# The units are 4 um long, so that idac charges the array's gates within the
-# start-up limit. Each slot keeps its 7.4 um pitch, with the drain on the
-# slot's east side and the source strapped across the 2 um left to the west.
-UNIT_LENGTH, UNIT_WIDTH, HALF_WIDTH = 4.0, 1.06, 0.53
 ARRAY_Y = 4.2
 
 # Rows of the slices
@@ -118,22 +112,18 @@ def box(x, y):
 
 
 def unit(cell, x, y, width, dummy):
-    """Draw one unit in its slot, drain at the slot's east side, gate contact at the same height for every width."""
+    """Draw one unit centred in its slot, with its gate contact at the same height for every width."""
     bottom = y + (1.6 - width) / 2
-    start = x + 6.0 - UNIT_LENGTH
-    put(cell, pcell(cell.layout(), "nmos", w=f"{width:g}u", l=f"{UNIT_LENGTH:g}u", ng="1"), start, bottom)
-    rect(cell, "GatPoly", pya.DBox(start + 0.34, bottom + width + 0.1, x + 6.34, y + 2.11))
-    via(cell, "GatPoly", "Metal1", start + 0.34 + UNIT_LENGTH / 2, y + 1.96, UNIT_LENGTH - 1.0, 0.3)
+    put(cell, pcell(cell.layout(), "nmos", w=f"{width:g}u", l="6u", ng="1"), x, bottom)
+    rect(cell, "GatPoly", pya.DBox(x + 0.34, bottom + width + 0.1, x + 6.34, y + 2.11))
+    via(cell, "GatPoly", "Metal1", x + 3.34, y + 1.96, 5.0, 0.3)
     via(cell, "Metal1", "Metal2", x + 0.15, y + 0.8, 0.3, 1.1 if width > 1 else 0.3)
-
-    # Bring the source out to the slot's west side
-    rect(cell, "Metal1", pya.DBox(x + 0.07, y + 0.65, start + 0.23, y + 0.95))
 
     # Tie a dummy's gate and drain to its source
     if dummy:
         rect(cell, "Metal1", pya.DBox(x + 0.07, y + 1.81, x + 6.61, y + 2.11))
-        rect(cell, "Metal1", pya.DBox(x + 0.07, y + 0.95, x + 0.23, y + 1.81))
-        rect(cell, "Metal1", pya.DBox(x + 6.45, y + 1.2, x + 6.61, y + 1.81))
+        rect(cell, "Metal1", pya.DBox(x + 0.07, y + 1.6, x + 0.23, y + 1.81))
+        rect(cell, "Metal1", pya.DBox(x + 6.45, y + 1.6, x + 6.61, y + 1.81))
     else:
         via(cell, "Metal1", "Metal2", x + 6.53, y + 0.8, 0.3, 1.1 if width > 1 else 0.3)
 
@@ -154,7 +144,7 @@ def draw_array(cell, x0):
             x = x0 + column * COLUMN
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             group = ARRAY[rows - 2 - row][column - 1] if inner else None
-            unit(cell, x, y, HALF_WIDTH if group == "h" else UNIT_WIDTH, group is None)
+            unit(cell, x, y, 0.8 if group == "h" else 1.6, group is None)
             if group:
                 tx = array_track(x0, column, group)
                 wire(cell, "Metal2", tx, y + 0.8, x + 6.53, y + 0.8, 0.3)

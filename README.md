@@ -77,8 +77,7 @@ configuration passed DRC with no errors and LVS with a match. The four planted f
 caught: the search logic's (by its testbench), the reference without its start-up branch (by
 the start-up row on a 100 us ramp), a DAC unit's drain left open in the layout (by LVS), and
 the lines Le and Ls exchanged in the top level (by the model's gain, 5.9 to 8.3 dB over the
-corners). The CI run
-took 15 min 54 s on 8 cores.
+corners). The CI run took 15 min 54 s on 8 cores.
 
 `signoff/rielna.toml` ends SIGNOFF OPEN on two rows, both out of reach with three recorded
 attempts each in `signoff/attempts/`: the plan's S21 budget of 12 dB at slow_hot and the plan's
