@@ -539,11 +539,11 @@ Curves
 The curves below are at the trimmed code. Their data are in ``doc/data``,
 whose files each name the run and the commit that made them. ``python3
 doc/curves.py collect`` reads the runs and ``python3 doc/curves.py plot``
-draws the figures. The RF curves come from ``signoff sim -j 3
-signoff/rielna.toml rf --corner tt,slow_cold,slow_hot,fast_cold --out
-build/datasheet/rf`` on commit c4ed4ee with uncommitted changes in the
-testbenches (the trim testbench's wave switch). The run's RF figures agree with
-the CI run's in the tables above to the digits given.
+draws the figures, and ``make curves`` runs both steps after the runs. The RF
+curves come from ``signoff sim -j 3 signoff/rielna.toml rf --corner
+tt,slow_cold,slow_hot,fast_cold --out build/datasheet/rf`` on commit bad538e,
+whose circuits, layout and testbenches are those of the CI run in the tables
+above.
 
 .. image:: sparameters.png
 
@@ -575,7 +575,7 @@ band marks 7% about the target and the dots mark the five decisions.
    :width: 600
 
 The drawn macro, plotted by ``make plot`` from the GDS that ``make gds``
-drew at commit 3957ffb.
+drew at commit 3957ffb. The layout scripts have drawn the same GDS since.
 
 Trim procedure
 --------------
