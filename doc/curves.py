@@ -18,7 +18,7 @@ from rfmeas.errors import MeasurementError  # noqa: E402
 from rfmeas.figures import b1_min, k_min, nf_db_at, rollett_k, s11_max_db, s21_db_at, stability_b1  # noqa: E402
 from rfmeas.noise import read_noise  # noqa: E402
 from rfmeas.post import PORT_SOURCE_TEMPERATURE_K  # noqa: E402
-from rfmeas.text import parse_number, read_text  # noqa: E402
+from rfmeas.text import parse_number, read_columns, read_text  # noqa: E402
 from rfmeas.touchstone import read_s2p  # noqa: E402
 
 DATA = ROOT / "doc" / "data"
@@ -223,19 +223,9 @@ def collect_rf(state):
 # Trim run
 
 def read_wave(path):
-    text = read_text(path)
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise CurveError(f"{path}: no header line")
-    number, names = lines[0]
+    _, names, table = read_columns(path, TRIM_COLUMNS[0])
     if tuple(names) != TRIM_COLUMNS:
-        raise CurveError(f"{path}:{number}: header {' '.join(names)} is not {' '.join(TRIM_COLUMNS)}")
-    rows = []
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(names):
-            raise CurveError(f"{path}:{number}: {len(tokens)} values under {len(names)} columns")
-        rows.append([parse_number(token, path, number) for token in tokens])
-    table = np.array(rows)
+        raise CurveError(f"{path}: header {' '.join(names)} is not {' '.join(TRIM_COLUMNS)}")
     if len(table) < 100 or np.any(np.diff(table[:, 0]) <= 0):
         raise CurveError(f"{path}: time does not rise over at least 100 points")
     return {name: table[:, index] for index, name in enumerate(names)}

@@ -26,7 +26,8 @@ every power-up.
 
 The drawn macro (``rielna_macro``) contains the core, the bias mirror with
 the replica and the matched resistor array, and the DAC. It measures
-262.8 um by 258.7 um (67,986 um2). The seven lines, the bias reference, the
+262.8 um by 258.7 um (67,986 um2, the area that LVS reports in the CI run of
+commit bb0a9a1). The seven lines, the bias reference, the
 comparator and the kit buffers between the logic and the DAC are placed
 outside it, in the top level (``rielna``). The Layout document describes the
 floorplan and the checks of the drawn macro.
@@ -157,12 +158,12 @@ below must be supplied outside the macro (see Lines).
    * - vb1
      - in
      - analog
-     - bias mirror node, fed by ibias (about 495 uA at tt) from the bias
+     - bias mirror node, fed by ibias (495 uA at tt in the reference bench of the CI run of commit bb0a9a1) from the bias
        reference
    * - idac
      - in
      - analog
-     - DAC reference current (about 102 uA at tt). Each unit sink carries
+     - DAC reference current (102 uA at tt in the same run). Each unit sink carries
        idac/16
    * - d4 to d0
      - in
@@ -507,9 +508,10 @@ plan's own budgets and one stretch row are not.
 - S21 at 60 GHz is 10.6 dB at slow_hot against the plan's 12 dB budget (the
   specification asks for 10 dB). It is met at tt, slow_cold and fast_cold.
   The gain at the slow end is held down by K at fast_cold. Three retunes of
-  the lines and the core's passives, each recorded with its figures, reached
-  at most 11.4 dB on the schematic, and a search of the seven lines on the
-  extracted netlist gained 0.17 dB at slow_hot for 0.46 dB lost at tt.
+  the lines and the core's passives, each recorded with its figures in
+  ``signoff/attempts``, reached at most 11.4 dB on the schematic, and a
+  search of the seven lines on the extracted netlist, run outside sign-off,
+  gained 0.17 dB at slow_hot for 0.46 dB lost at tt.
 - One DAC LSB spans 1.43% (slow_hot) to 1.89% (fast_cold) of the 3 mA
   target against the plan's 1.5% to 1.8%. The LSB is a fixed fraction of
   ibias, which follows the process spread of the rppd resistors. The kit's
@@ -526,8 +528,8 @@ plan's own budgets and one stretch row are not.
   compression near -22.3 dBm, so the model is about 0.3 dB optimistic there.
 
 Outside the four corners, the crossings of supply, temperature and process
-(Crossings document, section The misses) were run once on the extracted
-macro. At ss transistors with bcs passives, 85 C and 2.25 V the gain falls to
+were run once on the extracted macro, by the ``make crossings`` run that the
+Crossings document gives (section The misses). At ss transistors with bcs passives, 85 C and 2.25 V the gain falls to
 10.05 dB trimmed, 9.90 dB at the stored code and 9.82 dB for the burst in the
 whole circuit, under the specification's 10 dB, and the bias reference's
 start-up takes 77.0 ns against 60 ns. At ff transistors with bcs passives,
@@ -593,7 +595,8 @@ at those conditions. The steps follow the ``trim`` testbench.
 #. Force the reference current into iref and hold it until trim_done. The
    testbenches force 94.5 uA from a source with 1 Mohm and 2 pF beside it.
    With that current the core current where vsense meets vref is within
-   0.05% of 3 mA at tt and 0.35% at slow_hot (the macro_dc row). The plan
+   0.05% of 3 mA at tt and 0.35% at slow_hot (the macro_dc row in the CI run
+   of commit bb0a9a1). The plan
    sets the tester current at the core target over 32 (93.75 uA) less the
    offsets of the tester's impedance and the line resistance, about 93.4 uA.
    Every figure in this datasheet is for 94.5 uA. Note that an error in iref
@@ -624,6 +627,7 @@ at those conditions. The steps follow the ``trim`` testbench.
    next load.
 
 A code found this way holds the core current within 3.3% of 3 mA at every
-corner's supply, at -20 C and at 85 C (stored-code row). Every testbench
+corner's supply, at -20 C and at 85 C (stored-code row in the CI run of
+commit bb0a9a1). Every testbench
 keeps the tester current on iref, including the power cycle with trim_load,
 so operation with iref left open has not been simulated.

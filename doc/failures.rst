@@ -245,7 +245,8 @@ The reference started late at a crossing
 Shorter DAC units loaded vb1 at slow_hot
    Unit sinks of 1.06 um by 4 um at the same W/L cut the DAC's gate area by
    56%, and the reference's start-up took 53.7 ns at the slow_bcs_hot
-   crossing and at most 45 ns at the four corners. The array was redrawn
+   crossing (``make crossings``) and at most 45 ns at the four corners
+   (``signoff sim`` of the reference bench). The array was redrawn
    (DRC and LVS clean), but the CI run of commit 70fc0de then gave S21 at
    slow_hot 10.21 dB in place of 10.59 dB with the same code and core
    current, and 9.78 dB at the code stored at 2.5 V and 27 C, under the
@@ -322,12 +323,14 @@ CI grew past 30 minutes
    transients (about 97 s each against 90 s planned). The extraction gives
    every finger its own device, so the DAC alone brings 336 PSP instances
    against 60 in the schematic. Three changes were tried on trim decks. KLU
-   in the transient and DC benches gained about a fifth and was kept. A
-   maximum step of 200 ps in place of 50 ps gave the same figures in the same
-   time at fast_cold and slow_hot (three seeds each), because the step is set
-   by the clock edges and the error control. Joining the parallel fingers of
-   the extracted netlist (``layout/join_devices.py``) into 47 instances cut a
-   trim run to about 50 s with the same code and current at tt, and is now
+   in the transient and DC benches gained about a fifth on one trim deck run
+   both ways, and was kept. A maximum step of 200 ps in place of 50 ps gave
+   the same figures in the same time at fast_cold and slow_hot, three seeds
+   each (``signoff sim`` of the trim bench in a copy of the project), because
+   the step is set by the clock edges and the error control. Joining the
+   parallel fingers of the extracted netlist (``layout/join_devices.py``) into
+   47 instances cut a trim run to about 50 s with the same code and current
+   at tt (``signoff sim`` of the trim bench at tt, two seeds), and is now
    the netlist that every bench of the main configuration simulates. The CI
    run of commit bb0a9a1, with the channel model's bench and the logic's
    flow added, took 15 min 54 s.
@@ -336,11 +339,13 @@ Fingers joined as one ng device lost a third of their drain admittance
    The first join wrote each group of parallel fingers as one instance with
    ng fingers and the summed width, as the schematic does. S21 from ``.sp``
    then fell by 0.22 dB at tt and K rose from 1.94 to 2.10 with the same
-   operating point. A 32-finger hv NMOS written with ng=32 had 0.62 times the
-   60 GHz drain admittance of its 32 extracted fingers, and it hangs on vb1.
-   The join now writes m copies of one finger, which gave the fingers' current
-   and admittance to ten digits in the same test, and S21, NF, S11 and K at
-   tt within 0.005 dB and 0.003 of the unjoined netlist.
+   operating point (``signoff sim`` of the rf bench at tt). In an ngspice
+   deck run outside sign-off, a 32-finger hv NMOS written with ng=32 had 0.62
+   times the 60 GHz drain admittance of its 32 extracted fingers, and that
+   device hangs on vb1. The join now writes m copies of one finger, which gave
+   the fingers' current and admittance to ten digits in the same deck, and
+   S21, NF, S11 and K at tt within 0.005 dB and 0.003 of the unjoined netlist
+   in the same rf run.
 
 The model bench found no kit buffers
    A command bench's netlist carries only the listed cells, not the kit's
@@ -357,6 +362,17 @@ The flow's slack could read as a pass with no constraint applied
    The flow script now times the routed netlist with its SPEF at each corner
    alone, stops when ``check_setup`` finds an unclocked register or an
    unconstrained endpoint, and refuses a slack above 1000 ns.
+
+A smaller Cm left two capacitor plates floating
+   The first circuit fault meant to move the model was Cm drawn 11.2 um
+   square in place of 35.5 um, in the schematic and the layout script alike.
+   LVS of the macro failed instead: the MIM capacitors of the core's middle
+   row reach ground through each other's Metal5 bottom plates, so the
+   smaller plate left its own bottom plate and that of Cb2 floating (LVS in a
+   copy of the project). A fault in the drawn core would therefore be caught
+   by LVS before any row saw it, so the model's fault exchanges the values of
+   the lines Le and Ls in the top level, which CI caught with the model's
+   gain at 5.9 to 8.3 dB.
 
 A line-tuning deck read every line in henries
    The scratch decks that searched the line values on the extracted macro

@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
 from rfmeas.errors import MeasurementError  # noqa: E402
 from rfmeas.figures import nf_db_at  # noqa: E402
 from rfmeas.noise import read_noise  # noqa: E402
-from rfmeas.text import parse_number, read_text  # noqa: E402
+from rfmeas.text import read_columns  # noqa: E402
 
 CARRIER_HZ = 60e9
 SOURCE_OHMS = 50.0
@@ -77,29 +77,12 @@ def amplitude_to_dbm(amplitude, resistance=SOURCE_OHMS):
 def read_run(path, names):
     """Read a transient written by wrdata with wr_vecnames and wr_singlescale."""
     path = Path(path)
-    text = read_text(path)
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
-    lines = [(number, tokens) for number, tokens in lines if tokens]
-
-    # Check the header
-    header_number, header = lines[0]
-    if header[0] != SCALE:
-        raise MeasurementError(f"{path}:{header_number}: header starts with '{header[0]}', not '{SCALE}'")
-    if len(set(header)) != len(header):
-        raise MeasurementError(f"{path}:{header_number}: repeated column names (set wr_singlescale)")
+    header_number, header, table = read_columns(path, SCALE)
     for name in names:
         if name not in header:
             raise MeasurementError(f"{path}:{header_number}: no {name} column")
-
-    # Read the rows
-    rows = []
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(tokens)} values under {len(header)} columns")
-        rows.append([parse_number(token, path, number) for token in tokens])
-    if len(rows) < 2:
+    if len(table) < 2:
         raise MeasurementError(f"{path}: fewer than two data lines")
-    table = np.array(rows)
 
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
-from rfmeas.text import parse_number, read_text
+from rfmeas.text import read_columns
 
 SCALE = "frequency"
 INPUT_NOISE = "inoise_spectrum"
@@ -30,36 +30,9 @@ class NoiseSpectrum:
 def read_noise(path):
     """Read a .noise spectrum written by wrdata with wr_vecnames and wr_singlescale."""
     path = Path(path)
-    text = read_text(path)
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
-
-    # Skip comment lines above the header
-    lines = [(number, tokens) for number, tokens in lines if tokens]
-    while lines and lines[0][1][0].startswith("*"):
-        lines.pop(0)
-    if not lines:
-        raise MeasurementError(f"{path}: no header line")
-
-    # Check the header
-    header_number, names = lines[0]
-    if names[0] != SCALE:
-        raise MeasurementError(
-            f"{path}:{header_number}: header starts with '{names[0]}', not '{SCALE}' (set wr_vecnames)"
-        )
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path}:{header_number}: repeated column names (set wr_singlescale)")
+    header_number, names, table = read_columns(path, SCALE)
     if INPUT_NOISE not in names:
         raise MeasurementError(f"{path}:{header_number}: no {INPUT_NOISE} column")
-
-    # Read the rows
-    rows = []
-    for number, tokens in lines[1:]:
-        if len(tokens) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(tokens)} values under {len(names)} columns")
-        rows.append([parse_number(token, path, number) for token in tokens])
-    if not rows:
-        raise MeasurementError(f"{path}: no data lines")
-    table = np.array(rows)
 
     # Check frequencies and densities
     frequency = table[:, 0]
