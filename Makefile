@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= rf
 CORNER ?= tt
 
-.PHONY: all setup cosim model gds extract plot curves flow test check sim crossings clean
+.PHONY: all setup cosim model gds extract plot curves flow test check sim crossings compression clean
 
 all: cosim model gds extract
 
@@ -47,11 +47,11 @@ plot: gds
 	klayout -zz -rd gds=build/gds/rielna_macro.gds -rd png=doc/layout.png -r layout/plot_macro.py
 	$(PYTHON) doc/curves.py plot
 
-# Run and collect the datasheet's curves, once and outside CI
-# signoff sim exits 1 on the pending s21_budget row, so its status is ignored
-# here; collect fails on any missing or garbled run file.
+# Collect the datasheet's curves and Touchstone files after make check
+# The RF curves are read from the rf runs that make check leaves in
+# build/signoff/rielna; the trim wave needs a run of its own. collect fails on
+# any missing or garbled run file.
 curves: all
-	-signoff sim -j 3 signoff/rielna.toml rf --corner tt,slow_cold,slow_hot,fast_cold --out build/datasheet/rf
 	signoff sim -j 1 signoff/rielna.toml trim --corner tt --samples 0 --at wave=1 --out build/datasheet/trim
 	$(PYTHON) doc/curves.py collect
 	$(PYTHON) doc/curves.py plot
@@ -83,6 +83,11 @@ CROSSING_BENCHES := reference reference_loop rf headroom settle comparator funct
 crossings: all
 	signoff sim -j 8 signoff/crossings/rielna_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# Sweep the transistors' input power at 60 GHz against the channel model at
+# tt and slow_hot, once and outside CI
+compression: all
+	signoff sim -j 2 signoff/rielna.toml model --corner tt,slow_hot --at power_sweep=1 --out build/compression
 
 clean:
 	rm -rf build

@@ -22,13 +22,13 @@ rtester iref 0 1meg
 * replica's feeds and Rs copy.
 xmacro rf_in rf_out g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 vsense vref iref vb1 idac
 + 0 0 0 0 0 0 vcc_rf vdd_lo 0 rielna_macro
-rlg g1 b1 3.720
-rlt1 t1 b1 3.770
-rle e1 edc 1.307
-rls c1 mid 2.865
-rlt2 t2 b2 3.770
-rlc c2 core_supply 2.438
-rlo c2 o2 2.161
+rlg g1 b1 3.813
+rlt1 t1 b1 3.127
+rle e1 edc 1.106
+rls c1 mid 2.983
+rlt2 t2 b2 3.059
+rlc c2 core_supply 2.217
+rlo c2 o2 1.126
 vcore vcc_rf core_supply 0
 rsrc rf_in 0 50
 rload rf_out 0 50

@@ -112,26 +112,22 @@ option reltol=1e-3 method=gear
 optran 1 0 0 1n 1u 500n
 option temp=$searchtemp
 
-* S-parameters and noise around the carrier
-sp lin 5 58e9 62e9
+* S-parameters over the band, noise around the carrier
+sp lin @BAND_POINTS@ @BAND_START@ @BAND_STOP@
 let Rbase=50
-wrs2p model_transistor.s2p
+wrs2p @NAME@.s2p
+
+* Place the high tone at one output level over the small-signal gain
+let high_emf = @HIGH_EMF_GAIN@/mag(S_2_1[@CARRIER_INDEX@])
+set high_emf = "$&high_emf"
+
 * Keep the default solver: KLU breaks .noise.
 noise v(rf_out) vin lin 5 58e9 62e9
 setplot previous
-wrdata model_transistor_noise.txt inoise_spectrum onoise_spectrum
+wrdata @NAME@_noise.txt inoise_spectrum onoise_spectrum
 
 * Single tones, each from its own operating point
 save v(rf_in) v(port_in) v(rf_out)
-alter vlevel dc = @LOW_EMF@
-tran @STEP@ @STOP@ 0 @STEP@
-let emf = v(rf_in) - v(port_in)
-let tone_out = v(rf_out)
-wrdata model_tone_low.txt emf tone_out
-alter vlevel dc = @HIGH_EMF@
-tran @STEP@ @STOP@ 0 @STEP@
-let emf = v(rf_in) - v(port_in)
-let tone_out = v(rf_out)
-wrdata model_tone_high.txt emf tone_out
+@TONES@
 .endc
 .end

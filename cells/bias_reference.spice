@@ -7,6 +7,10 @@
 * QB's 32 units against QA1's 4 drop VT ln 8 across R1. Each npn13G2 instance
 * draws its own 10% area spread, and the repeated units keep sigma(dVBE)
 * near 1.4 mV. The loop is positive with a gain near 1/(1 + ln 8).
+* Self-heating is off (selft=0) in the reference's HBTs. Each carries 0.7 to
+* 7 uA and would warm by under 0.1 K, while its thermal node would add 41
+* nodes to every whole-circuit deck. The reference bench with it on, at tt,
+* slow_cold and fast_cold, moved start-up by under 0.6 ns and ibias by under 0.5%.
 xmb pb pb vcc_rf vcc_rf sg13_hv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u   ; 21 uA, long for matching
 xma a2 pb vcc_rf vcc_rf sg13_hv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 xmc nc pb vcc_rf vcc_rf sg13_hv_pmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u   ; PTAT copy to the sum

@@ -13,12 +13,15 @@ xcvb1 vb1 gnd cap_cmim w=30u l=30u
 
 * replica stack, one eighth of the core
 * Each feed is eight times the DC resistance of its core base branch
-* (Rstab plus the tank line), so QR1 sits at Q1's current density.
+* (Rstab plus the tank line), so QR1 sits at Q1's current density. The line
+* copies were sized for the first line values (Le 52 pH, Lt1 and Lt2 150 pH).
+* The lines as now tuned have 0.2 to 0.6 ohm less. With them and the
+* four-finger Q2, trim_point moved by +0.16% to +0.34%, inside its 0.5%.
 xrfb1 vb1 br1 gnd rppd w=1u l=29.8u   ; 8 x (968 + 3.8) ohm
 xqr1 cr1 br1 es gnd npn13G2
 xrs1 es rs1 gnd rppd w=2u l=2.8u   ; Rs = 8 (RE + Le's DC resistance)
 xrs2 rs1 rs2 gnd rppd w=2u l=2.8u
-xrs3 rs2 gnd gnd rppd w=20u l=0.54u   ; eight times Le's 1.31 ohm
+xrs3 rs2 gnd gnd rppd w=20u l=0.54u   ; eight times 1.31 ohm, Le's DC resistance at 52 pH
 xrfb2 vb2 br2 gnd rppd w=1u l=7.8u   ; 8 x (257 + 3.8) ohm
 xqr2 vcc_rf br2 cr1 gnd npn13G2
 

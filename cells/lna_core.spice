@@ -3,14 +3,14 @@
 .subckt lna_core rf_in g1 b1 t1 e1 edc c1 mid b2 t2 c2 o2 rf_out vb1 vb2 vcc_rf gnd
 
 * input
-xcin rf_in g1 cap_cmim w=5.8u l=5.8u   ; 51 fF, DC block and part of the input match with Lg
+xcin rf_in g1 cap_cmim w=6.2u l=6.2u   ; 59 fF, DC block and part of the input match with Lg
 
 * stabilising feed S1
 * Rstab holds Q1's base positive below 30 GHz, where the RE-CE emitter is
 * capacitive. The tank (Ct1 with the outside line Lt1) resonates at 60 GHz,
 * where the branch is well above 1 kohm and costs little noise.
 xrst1 vb1 t1 gnd rppd w=1u l=3.47u   ; 968 ohm, copied eight times in the replica feed
-xct1 t1 b1 cap_cmim w=5.38u l=5.38u   ; 44 fF, resonates Lt1 at 60 GHz
+xct1 t1 b1 cap_cmim w=6.1u l=6.1u   ; 57 fF, resonates Lt1 at 60 GHz
 xcb1 vb1 gnd cap_cmim w=30u l=30u   ; 1.35 pF, RF ground of the feed
 
 * first stage, eight fingers in a row
@@ -32,32 +32,31 @@ xce0 edc gnd cap_cmim w=50u l=50u   ; 3.75 pF each, Le-CE resonance near 8 GHz
 xce1 edc gnd cap_cmim w=50u l=50u
 
 * interstage
-* Lc tunes out Q2's output capacitance, so Q2's base resistance
-* at 60 GHz falls from about +5 ohm at slow_hot to -2 ohm at fast_cold.
-* Rls and Rlc damp that to keep K above 1.2 at fast_cold, which is what
-* limits the gain at slow_hot.
-xrls c1 mid gnd rppd w=0.5u l=2.04u   ; 1.19 kohm across Ls, lowers the Q that sets K near 54 GHz
+* Rls and Rlc damp the interstage and the load to keep K above 1.2 at
+* fast_cold, at code 0 with vdd_lo off too, which is what limits the gain
+* at slow_hot. Cc is drawn as large as its room allows (16 um).
+xrls c1 mid gnd rppd w=0.5u l=3.0u   ; 1.68 kohm across Ls, lowers the Q that sets K near 54 GHz, as long as its room allows
 xcm mid gnd cap_cmim w=35.5u l=35.5u   ; 1.9 pF, AC ground of Q2's emitter
-xcc c1 b2 cap_cmim w=8.00u l=8.00u   ; 97 fF, with Q2's input a tapped match from c1
+xcc c1 b2 cap_cmim w=16.0u l=16.0u   ; 386 fF, with Q2's input a tapped match from c1
 
 * stabilising feed S2
 xrst2 vb2 t2 gnd rppd w=1u l=0.72u   ; 257 ohm, copied eight times in the replica feed
-xct2 t2 b2 cap_cmim w=4.92u l=4.92u   ; 37 fF, resonates Lt2 near 67 GHz, above the band
+xct2 t2 b2 cap_cmim w=5.65u l=5.65u   ; 49 fF, resonates Lt2 near 65 GHz, above the band
 xcb2 vb2 gnd cap_cmim w=30u l=30u   ; 1.35 pF, RF ground of the feed
 
-* second stage
-xq2_0 c2 b2 mid gnd npn13G2   ; same density as Q1, on the same current
+* second stage, four fingers
+* Q2 sets neither the noise nor the replica's ratio, so it runs 0.75 mA per
+* finger, twice Q1's density. Its junction capacitances halve and its fT
+* moves toward the device's peak, which lifts the interstage resonance into
+* the band.
+xq2_0 c2 b2 mid gnd npn13G2   ; 0.75 mA each
 xq2_1 c2 b2 mid gnd npn13G2
 xq2_2 c2 b2 mid gnd npn13G2
 xq2_3 c2 b2 mid gnd npn13G2
-xq2_4 c2 b2 mid gnd npn13G2
-xq2_5 c2 b2 mid gnd npn13G2
-xq2_6 c2 b2 mid gnd npn13G2
-xq2_7 c2 b2 mid gnd npn13G2
 
 * output
-xrlc c2 vcc_rf gnd rppd w=0.5u l=1.61u   ; 970 ohm across Lc
-xcout o2 rf_out cap_cmim w=4.85u l=4.85u   ; 36 fF, series arm of the output match with Lo
+xrlc c2 vcc_rf gnd rppd w=0.5u l=3.0u   ; 1.68 kohm across Lc, as long as its room allows
+xcout o2 rf_out cap_cmim w=5.03u l=5.03u   ; 39 fF, series arm of the output match with Lo
 xrout rf_out gnd gnd rppd w=0.5u l=4.62u   ; 2.5 kohm keeps B1 above 0 where Cout opens
 
 * supply decoupling

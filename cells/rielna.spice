@@ -11,13 +11,13 @@ xref vcc_rf vb1 idac gnd bias_reference
 xrefwires vb1 idac gnd wireloads_reference
 
 * lines outside the macro
-xlg g1 b1 line ind=148p
-xlt1 t1 b1 line ind=150p
-xle e1 edc line ind=52p
-xls c1 mid line ind=114p
-xlt2 t2 b2 line ind=150p
-xlc c2 vcc_rf line ind=97p
-xlo c2 o2 line ind=86p
+xlg g1 b1 line ind=151.7p
+xlt1 t1 b1 line ind=124.4p
+xle e1 edc line ind=44p
+xls c1 mid line ind=118.7p
+xlt2 t2 b2 line ind=121.7p
+xlc c2 vcc_rf line ind=88.2p
+xlo c2 o2 line ind=44.8p
 
 * comparator
 xcmp vsense vref strobe cmp_out vdd_lo gnd comparator

@@ -26,11 +26,9 @@ PICTURES = ROOT / "doc"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 GHZ = 1e9
 
-RF_OUT = "build/datasheet/rf"
-RF_COMMAND = (
-    "signoff sim -j 3 signoff/rielna.toml rf --corner tt,slow_cold,slow_hot,fast_cold"
-    f" --out {RF_OUT}"
-)
+# The RF curves come from the sign-off run that make check leaves behind
+RF_OUT = "build/signoff/rielna"
+RF_COMMAND = "make check (signoff run signoff/rielna.toml)"
 TRIM_OUT = "build/datasheet/trim"
 TRIM_COMMAND = f"signoff sim signoff/rielna.toml trim --corner tt --samples 0 --at wave=1 --out {TRIM_OUT}"
 
@@ -217,7 +215,33 @@ def collect_rf(state):
                          "Noise figure in dB, 50 ohm source at 290 K, from .noise at the trimmed code (rf_noise.txt)."),
               columns, rows)
 
+    # Touchstone files, one per corner
+    for corner in CORNERS:
+        write_touchstone(corner, state)
+
     return networks, spectra
+
+
+def write_touchstone(corner, state):
+    source = case_folder(RF_OUT, "rf", corner, RF_COMMAND) / "rf_trim.s2p"
+    lines = read_text(source).splitlines()
+    options = [line for line in lines if line.startswith("#")]
+    if len(options) != 1 or options[0].split() != ["#", "Hz", "S", "RI", "R", "50"]:
+        raise CurveError(f"{source.relative_to(ROOT)}: option line is not '# Hz S RI R 50'")
+    data = [line for line in lines if line.strip() and not line.startswith(("!", "#"))]
+    if len(data) < 100:
+        raise CurveError(f"{source.relative_to(ROOT)}: only {len(data)} frequency points")
+    path = DATA / f"rielna_{corner}.s2p"
+    header = provenance(RF_COMMAND, state,
+                        f"S-parameters at {corner}, trimmed code, extracted macro with its lines, 50 ohm ports.")
+    with path.open("w") as stream:
+        for line in header:
+            stream.write(f"! {line}\n")
+        stream.write(f"{options[0]}\n")
+        stream.write("!freq ReS11 ImS11 ReS21 ImS21 ReS12 ImS12 ReS22 ImS22\n")
+        for line in data:
+            stream.write(" ".join(line.split()) + "\n")
+    say(f"wrote {path.relative_to(ROOT)}, {len(data)} points")
 
 
 # Trim run

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed once before design work, by reviewers who had no part
 in it and who worked each case by hand from the kit's model cards. A second
 set of cases came later from a reading of the plan and the specification,
-with nothing simulated. Every case that held is listed below with the run
-that now covers it. The sign-off rows named here are in
-``signoff/rielna.toml`` and its locked limits.
+with nothing simulated. A third review read the curves of the extracted
+macro (P1 and P2). Every case that held is listed below with the run that
+now covers it. The sign-off rows named here are in ``signoff/rielna.toml``
+and its locked limits, and those of the crossings in
+``signoff/rielna_crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +165,32 @@ that now covers it. The sign-off rows named here are in
      - Own rows ``ref_loop_sign`` (T at 1 kHz positive) and
        ``ref_loop_gain`` (largest abs(T) from 1 kHz to 100 GHz at most 0.5),
        from the ``reference_loop`` bench at every corner.
+   * - P1
+     - The extracted passband was centred 6 to 10 GHz below the carrier. S21
+       peaked at 50.5 GHz (slow_hot), 52.5 GHz (tt) and 54 GHz (fast_cold),
+       so slow_hot gave 10.6 dB at 60 GHz and 9.1 dB at 64 GHz, while NF was
+       lowest near 61 to 64 GHz. The RF-node wiring pulled the resonances
+       down and the lines kept their schematic values.
+     - high
+     - Q2 runs on four fingers at twice Q1's density (the replica still
+       copies Q1), and the damping resistors, Cin, Ct1, Cc, Ct2, Cout and the
+       seven lines were tuned together on the extracted netlist, with K
+       judged at code 0 too. The core was redrawn for the new Q2 row and
+       the larger Cc.
+     - ``rf`` s21_budget (12 dB at 60 GHz) and the own row ``s21_band``
+       (least S21 from 57 to 64 GHz at least 10 dB) at every corner, beside
+       nf, s11, s11_wide, k_budget and k_budget_code0.
+   * - P2
+     - ss transistors with bcs passives at 85 C and 2.25 V gave 10.05 dB
+       trimmed, 9.90 dB at the stored code and 9.82 dB for the burst, against
+       the specification's 10 dB. The crossings ran once outside CI, so no
+       row failed.
+     - high
+     - P1's redesign, and the four crossings run in CI as the corners of a
+       configuration of their own.
+     - ``signoff/rielna_crossings.toml``: ``rf`` s21, s21_band, nf, s11,
+       k_min, b1_min and s21_stored, and ``function`` burst_gain, at
+       slow_cold_high, fast_hot_low, slow_bcs_hot and fast_wcs_cold.
 
 Centring of the code window (R12)
 ---------------------------------

@@ -381,3 +381,49 @@ A line-tuning deck read every line in henries
    S21 of -108 dB at every corner. The decks now write ``ind={lg*1e-12}``,
    and their first point reproduced the ``rf`` bench's figures at tt,
    slow_hot and fast_cold exactly.
+
+The extracted passband sat 6 to 10 GHz below the carrier
+   The lines kept the values tuned on the schematic, while the drawn RF
+   nodes carried 8.6 to 13 fF of wiring against the 2 to 5 fF estimated, so
+   S21 peaked at 50.5 to 54 GHz and slow_hot gave 10.6 dB at 60 GHz and
+   9.1 dB at 64 GHz (CI run of commit d6a8e13). Q2 now runs on four
+   fingers at twice Q1's density, which halves its input and output
+   capacitance and raises its fT, and the damping, the interstage
+   capacitors and the seven lines were retuned together on the extracted
+   netlist. The peaks are at 56.5 to 58.5 GHz and the least S21 from 57 to
+   64 GHz is 11.1 dB at slow_hot.
+
+Q2 on three fingers raised the noise figure past its budget
+   A first candidate with three Q2 fingers reached 13.1 dB at slow_hot,
+   but its noise figure was 4.92 dB there and 3.73 dB at tt, in an ``rf``
+   run on copies of the decks. Q2's base resistance grows as its fingers
+   are removed, and the share of the output noise from that base resistance
+   rose from 26% to 39% (.noise contributions at 60 GHz). With four fingers
+   Q2's devices give about 28% of the output noise at slow_hot.
+
+Noise steps taken at one point did not extrapolate
+   The scratch search first bounded the noise figure with its slope at the
+   starting point, from one .noise run per element at +10%. The slopes
+   promised 3.97 dB at slow_hot for a point where a .noise run then gave
+   4.55 dB. The largest slope was that of the output line Lo, whose effect
+   on the noise figure is far from linear. The search now uses the noise correlation of
+   the whole circuit at its 14 RF nodes, from ngspice's noise S-parameter
+   analysis, with the lines and passives re-embedded at each step, and
+   each chosen point is checked with the ``rf`` bench. That model still
+   read 0.02 to 0.22 dB below the ``rf`` bench, so the bench has the last word.
+
+An injection deck without its port sources moved S21 by 0.06 dB
+   The scratch deck that measures the circuit's impedance matrix by AC
+   current injection first left rf_in floating behind a 1 Gohm resistor.
+   The input MIM capacitor then sat at a different DC bias from the ``rf``
+   bench, where the port source holds rf_in at 0 V, and S21 at tt read 13.91
+   against 13.97 dB. The deck now keeps both port sources in place and
+   removes their 50 ohm afterwards, and it reproduces the bench's S21 and
+   S11 at tt, slow_hot and fast_cold to 0.01 dB, and K and B1 to 0.01.
+
+K at code 0 held the gain at slow_hot
+   A point tuned with K judged only at the trimmed code gave 12.65 dB at
+   slow_hot in the scratch model, but at code 0 with vdd_lo off fast_cold
+   draws 4.4 mA and its K fell to 1.21 there, just over the plan's 1.2. The search now judges K at code
+   0 at tt, slow_cold, fast_cold and fast_wcs_cold too, which cost about
+   0.2 dB at slow_hot and left K at code 0 at 1.31 in the ``rf`` bench.

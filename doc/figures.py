@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 OUTPUT = ROOT / "doc" / "electrical.rst"
-CONFIGURATIONS = ("rielna", "rielna_macro")
+CONFIGURATIONS = ("rielna", "rielna_macro", "rielna_crossings")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 LOGS = ("command.log", "post.log", "run.log")
 NOT_MEASURED = "not measured"
@@ -65,6 +65,7 @@ reference = partial(Line, source="extracted layout", bench="reference")
 comparator = partial(Line, source="schematic", bench="comparator")
 layout = partial(Line, source="layout", configuration="rielna_macro", corner="")
 flow = partial(Line, source="routed layout", bench="logic_flow", corner="no corner")
+crossing = partial(Line, source="extracted layout", bench="rf", configuration="rielna_crossings")
 
 # Wording, limit and format of every line. A line's first row gives its
 # figures; further rows are the same figure under another limit, and they must
@@ -74,6 +75,7 @@ GROUPS = (
         rf("S21 at 60 GHz", "at least 10 dB", rows=("s21",), unit="dB", digits=".1f"),
         rf("S21 at 60 GHz, against the plan's budget", "at least 12 dB", rows=("s21_budget",),
            unit="dB", digits=".1f"),
+        rf("Least S21, 57 to 64 GHz", "at least 10 dB", rows=("s21_band",), unit="dB", digits=".1f"),
         rf("NF at 60 GHz, 50 ohm source at 290 K", "at most 7 dB", rows=("nf",), unit="dB",
            digits=".2f"),
         rf("Largest S11, 58 to 62 GHz", "at most -8 dB", rows=("s11",), unit="dB", digits=".1f"),
@@ -94,11 +96,29 @@ GROUPS = (
         rf("Largest S11, 58 to 62 GHz, code stored at 2.5 V and 27 C", "at most -8 dB",
            rows=("s11_stored",), unit="dB", digits=".1f"),
     )),
+    ("Crossings", (
+        crossing("S21 at 60 GHz", "at least 10 dB", rows=("s21",), unit="dB", digits=".1f"),
+        crossing("Least S21, 57 to 64 GHz", "at least 10 dB", rows=("s21_band",), unit="dB",
+                 digits=".1f"),
+        crossing("NF at 60 GHz, 50 ohm source at 290 K", "at most 7 dB", rows=("nf",), unit="dB",
+                 digits=".2f"),
+        crossing("Largest S11, 58 to 62 GHz", "at most -8 dB", rows=("s11",), unit="dB",
+                 digits=".1f"),
+        crossing("Least K, 1 to 120 GHz, trimmed", "above 1 (plan 1.2)", rows=("k_min", "k_budget"),
+                 digits=".2f"),
+        crossing("Least B1, 1 to 120 GHz, trimmed", "above 0", rows=("b1_min",), digits=".3f"),
+        crossing("S21 at 60 GHz, code stored at 2.5 V and 27 C", "at least 10 dB",
+                 rows=("s21_stored",), unit="dB", digits=".1f"),
+        crossing("Gain of a 60 GHz burst after the search", "at least 10 dB", rows=("burst_gain",),
+                 bench="function", unit="dB", digits=".1f"),
+    )),
     ("Channel model", (
         model("S21 of the model against the extracted transistors at 60 GHz", "at most 1 dB",
               rows=("model_agreement",), unit="dB", digits=".2f"),
         model("S21 of the model at 60 GHz", "at least 10 dB", rows=("model_gain",), unit="dB",
               digits=".1f"),
+        model("S21 of the model against the extracted transistors, 57 to 64 GHz", "at most 1 dB",
+              rows=("model_band_err_db",), unit="dB", digits=".2f"),
         model("Input 1 dB compression point", "at least -20 dBm", rows=("ip1db",), unit="dBm",
               digits=".1f"),
         model("S21 of the extracted transistors at 60 GHz, model bench", "none",

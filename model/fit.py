@@ -14,9 +14,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from rfmeas.errors import MeasurementError  # noqa: E402
-from rfmeas.figures import nf_db_at  # noqa: E402
+from rfmeas.figures import band_samples, nf_db_at  # noqa: E402
 from rfmeas.noise import read_noise  # noqa: E402
 from rfmeas.text import read_columns  # noqa: E402
+from rfmeas.touchstone import read_s2p  # noqa: E402
 
 CARRIER_HZ = 60e9
 SOURCE_OHMS = 50.0
@@ -25,8 +26,9 @@ EMF = "emf"
 OUTPUT = "tone_out"
 
 # Window of the Fourier sum
-# At tt the gain of either tone settled to 0.002 dB within 0.3 ns of the
-# start, so the sum starts at 0.4 ns.
+# At tt and slow_hot the gain of a tone near 1 dB compression changed by
+# 0.01 dB between sums that started at 0.4 and at 0.7 ns, and that of a
+# -30 dBm tone by 0.001 dB, so the sum starts at 0.4 ns.
 SETTLE_S = 0.4e-9
 PERIODS = 36
 SAMPLES_PER_PERIOD = 64
@@ -39,6 +41,21 @@ PORT_SOURCE_TEMPERATURE_K = 0.0
 CUBIC_TO_FUNDAMENTAL = 0.75
 
 COMPRESSION_DB = 1.0
+
+# Output level of the high tone at the small-signal gain
+# The transistors compressed by 1 dB at an output of -6.4 dBm at tt,
+# -6.5 dBm at slow_hot and -6.2 dBm at fast_cold. A cubic through a tone
+# placed 1.2 to 1.5 dB above that output gave their input compression point
+# within 0.1 dB at all three corners, where one through a -25 dBm tone was
+# 0.64 dB (tt) and 0.51 dB (slow_hot) optimistic.
+HIGH_OUTPUT_DBM = -5.0
+
+# Band of the resonance fit
+BAND_START_HZ = 50e9
+BAND_STOP_HZ = 70e9
+
+# A flatter response leaves its centre undecided.
+MINIMUM_Q = 0.5
 
 
 @dataclass(frozen=True)
@@ -63,6 +80,36 @@ class Tone:
 class Cubic:
     a1: float
     a3: float
+
+    def compression_dbm(self, compression_db=COMPRESSION_DB):
+        """Available input power where the fundamental's gain has fallen by compression_db."""
+        ratio = self.a3 / self.a1
+        if not ratio < 0:
+            raise MeasurementError(f"a3/a1 of {ratio:g} per V^2 never compresses")
+        square = (10 ** (-compression_db / 20) - 1) / (CUBIC_TO_FUNDAMENTAL * ratio)
+        return amplitude_to_dbm(math.sqrt(square))
+
+    def gain_db(self, power_dbm):
+        """Gain of the fundamental at an available input power."""
+        amplitude = dbm_to_amplitude(power_dbm)
+        return 20 * math.log10(abs(self.a1 * (1 + CUBIC_TO_FUNDAMENTAL * self.a3 / self.a1 * amplitude**2)))
+
+
+@dataclass(frozen=True)
+class Resonance:
+    centre: float
+    q: float
+    peak: float
+
+    def gain(self, frequency):
+        """Magnitude of the band-pass response."""
+        frequency = np.asarray(frequency, dtype=float)
+        detuning = frequency / self.centre - self.centre / frequency
+        return self.peak / np.sqrt(1 + (self.q * detuning) ** 2)
+
+    @property
+    def peak_db(self):
+        return 20 * math.log10(self.peak)
 
 
 def dbm_to_amplitude(power_dbm, resistance=SOURCE_OHMS):
@@ -130,6 +177,11 @@ def read_tone(path, frequency=CARRIER_HZ):
     return tone_of(read_run(path, (EMF, OUTPUT)), frequency=frequency)
 
 
+def high_tone_dbm(gain_db):
+    """Available power of the high tone for a small-signal gain in dB."""
+    return HIGH_OUTPUT_DBM - gain_db
+
+
 def fit_cubic(tones):
     """a1 and a3 from the fundamentals of two tones of different levels."""
     if len(tones) != 2:
@@ -156,6 +208,74 @@ def fit_cubic(tones):
     if a1 <= 0:
         raise MeasurementError(f"fitted a1 is {a1:g}, not a gain")
     return Cubic(a1=a1, a3=a3)
+
+
+def fit_resonance(frequency, magnitude, name="points"):
+    """Centre, Q and peak of a parallel resonance through points of |S21|."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape:
+        raise MeasurementError(f"{name}: frequencies and magnitudes do not pair up")
+    if len(frequency) < 5:
+        raise MeasurementError(f"{name}: {len(frequency)} points, the fit takes five or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise MeasurementError(f"{name}: a point is not finite")
+    if np.any(frequency <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError(f"{name}: frequencies and magnitudes must be above zero")
+    order = np.argsort(frequency, kind="stable")
+    frequency = frequency[order]
+    magnitude = magnitude[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{name}: a frequency is repeated")
+
+    # Solve for 1/|H|^2 = c0 + c1 (f/fm)^2 + c2 (fm/f)^2
+    # Each row is scaled by |H|^2, so the residuals are relative errors in
+    # power rather than in 1/|H|^2, which would let the skirts outweigh the
+    # peak.
+    middle = math.sqrt(frequency[0] * frequency[-1])
+    power = magnitude**2
+    basis = np.stack([np.ones_like(frequency), (frequency / middle) ** 2, (middle / frequency) ** 2], axis=1)
+    solution, _, rank, _ = np.linalg.lstsq(basis * power[:, None], np.ones_like(frequency), rcond=None)
+    if rank < 3:
+        raise MeasurementError(f"{name}: the points do not separate centre, Q and peak")
+    constant, rising, falling = (float(value) for value in solution)
+    if not (rising > 0 and falling > 0):
+        raise MeasurementError(f"{name}: |S21| has no resonance to fit (coefficients {rising:.4g}, {falling:.4g})")
+
+    # Back to centre, Q and peak
+    slope = math.sqrt(rising * falling)
+    inverse_peak = constant + 2 * slope
+    if not inverse_peak > 0:
+        raise MeasurementError(f"{name}: the fit has no finite peak")
+    centre = middle * (falling / rising) ** 0.25
+    peak = 1 / math.sqrt(inverse_peak)
+    q = math.sqrt(slope) * peak
+    if not (math.isfinite(centre) and math.isfinite(q) and math.isfinite(peak)):
+        raise MeasurementError(f"{name}: fit is not finite")
+    if q < MINIMUM_Q:
+        raise MeasurementError(f"{name}: fitted Q of {q:.3g} is too flat to place a centre")
+    if not frequency[0] <= centre <= frequency[-1]:
+        raise MeasurementError(
+            f"{name}: fitted centre {centre / 1e9:.3f} GHz lies outside the points"
+            f" from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz"
+        )
+    return Resonance(centre=centre, q=q, peak=peak)
+
+
+def fit_band(network, start, stop):
+    """Resonance fitted to a network's |S21| from start to stop."""
+    points, s21 = band_samples(network.frequency, network.s[:, 1, 0], start, stop, network.name)
+    return fit_resonance(points, np.abs(s21), network.name)
+
+
+def read_band(path, start, stop):
+    """Resonance fitted to the |S21| of a Touchstone file from start to stop."""
+    return fit_band(read_s2p(path), start, stop)
+
+
+def model_cubic(resonance, cubic):
+    """The model's a1 and a3 at the peak, with the tones' share of cubic to linear."""
+    return Cubic(a1=resonance.peak, a3=resonance.peak * cubic.a3 / cubic.a1)
 
 
 def noise_factor_at(path, frequency=CARRIER_HZ):
@@ -195,6 +315,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Fit the channel model to transistor runs.")
     parser.add_argument("tones", nargs=2, help="two single-tone runs, time emf tone_out")
     parser.add_argument("noise", help=".noise spectrum, frequency inoise_spectrum")
+    parser.add_argument("--s2p", help="Touchstone file of the same circuit, for the band-pass fit")
     options = parser.parse_args(arguments)
 
     try:
@@ -204,10 +325,17 @@ def main(arguments=None):
                   file=sys.stderr)
         cubic = fit_cubic(tones)
         figure, factor = noise_factor_at(options.noise)
+        resonance = read_band(options.s2p, BAND_START_HZ, BAND_STOP_HZ) if options.s2p else None
     except MeasurementError as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
 
+    # Scale the cubic to the peak when there is a band
+    if resonance:
+        cubic = model_cubic(resonance, cubic)
+        print(f"centre_ghz = {resonance.centre / 1e9:.6g}")
+        print(f"q = {resonance.q:.6g}")
+        print(f"peak_db = {resonance.peak_db:.6g}")
     print(f"a1 = {cubic.a1:.6g}")
     print(f"a3 = {cubic.a3:.6g}")
     print(f"nf_db = {figure:.6g}")

@@ -72,6 +72,26 @@ def s11_max_db(network, start, stop):
     return Worst(finite(decibels[index], "S11 in dB", network.name), float(points[index]))
 
 
+def s21_min_db(network, start, stop):
+    """Least S21 in dB over a band, and where it falls."""
+    points, s21 = band_samples(network.frequency, network.s[:, 1, 0], start, stop, network.name)
+    with np.errstate(divide="ignore"):
+        decibels = 20.0 * np.log10(np.abs(s21))
+    index = int(np.argmin(decibels))
+    return Worst(finite(decibels[index], "S21 in dB", network.name), float(points[index]))
+
+
+def s21_peak_db(network, start, stop):
+    """Largest S21 in dB over a band, and where it falls."""
+    points, s21 = band_samples(network.frequency, network.s[:, 1, 0], start, stop, network.name)
+    with np.errstate(divide="ignore"):
+        decibels = 20.0 * np.log10(np.abs(s21))
+    if not np.all(np.isfinite(decibels)):
+        raise MeasurementError(f"{network.name}: S21 in dB is not finite in the band")
+    index = int(np.argmax(decibels))
+    return Worst(float(decibels[index]), float(points[index]))
+
+
 def determinant(s):
     return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
 

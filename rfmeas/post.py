@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from rfmeas.errors import MeasurementError
-from rfmeas.figures import b1_min, k_min, nf_db_at, s11_max_db, s21_db_at
+from rfmeas.figures import b1_min, k_min, nf_db_at, s11_max_db, s21_db_at, s21_min_db, s21_peak_db
 from rfmeas.noise import read_noise
 from rfmeas.touchstone import read_s2p
 
@@ -43,6 +43,16 @@ def measure(folder):
     figures = [
         ("s21_60g_db", s21_db_at(trim, 60 * GHZ)),
         ("nf_60g_db", nf_db_at(noise, 60 * GHZ, PORT_SOURCE_TEMPERATURE_K)),
+    ]
+
+    # Gain across the band, and where the passband peaks
+    least = s21_min_db(trim, 57 * GHZ, 64 * GHZ)
+    peak = s21_peak_db(trim, 1 * GHZ, 120 * GHZ)
+    figures += [
+        ("s21_57_64g_db", least.value),
+        ("s21_57_64g_ghz", least.frequency / GHZ),
+        ("s21_peak_db", peak.value),
+        ("s21_peak_ghz", peak.frequency / GHZ),
     ]
 
     # Input match over both bands

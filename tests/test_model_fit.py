@@ -11,15 +11,24 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from rfmeas_samples import two_port, write_s2p  # noqa: E402
+
 from model.fit import (  # noqa: E402
+    BAND_START_HZ,
+    Cubic,
+    BAND_STOP_HZ,
     CARRIER_HZ,
     PERIODS,
     SETTLE_S,
     Tone,
+    amplitude_to_dbm,
     compression_point,
     dbm_to_amplitude,
     fit_cubic,
+    fit_resonance,
+    high_tone_dbm,
     main,
+    read_band,
     read_tone,
 )
 from rfmeas.errors import MeasurementError  # noqa: E402
@@ -31,7 +40,7 @@ STEP_S = 0.2e-12
 STOP_S = SETTLE_S + PERIODS / CARRIER_HZ + 20e-12
 
 
-def write_tone(path, power_dbm, a1=A1, a3=A3, phase=0.7):
+def write_tone(path, power_dbm, a1=A1, a3=A3, a5=0.0, phase=0.7):
     # Sample unevenly, as a transient with a step limit does
     rng = np.random.default_rng(int(-power_dbm * 10))
     steps = STEP_S * rng.uniform(0.5, 1.0, size=int(2 * STOP_S / STEP_S))
@@ -43,7 +52,7 @@ def write_tone(path, power_dbm, a1=A1, a3=A3, phase=0.7):
     emf = 2 * dbm_to_amplitude(power_dbm) * envelope * np.sin(2 * np.pi * CARRIER_HZ * time)
     incident = 0.5 * emf
     delayed = 0.5 * 2 * dbm_to_amplitude(power_dbm) * envelope * np.sin(2 * np.pi * CARRIER_HZ * time - phase)
-    outgoing = a1 * delayed + a3 * delayed**3
+    outgoing = a1 * delayed + a3 * delayed**3 + a5 * delayed**5
     assert np.allclose(np.abs(incident).max(), dbm_to_amplitude(power_dbm), rtol=1e-3)
 
     lines = ["time emf tone_out"]
@@ -135,7 +144,130 @@ def test_compression_of_a_cubic():
     assert point == pytest.approx(expected, abs=0.1)
 
 
+def test_cubic_gain_drops_one_db_at_its_closed_form():
+    cubic = Cubic(A1, A3)
+    point = cubic.compression_dbm()
+    drop = cubic.gain_db(-80.0) - cubic.gain_db(point)
+    print(f"closed form {point:.3f} dBm, gain drop there {drop:.4f} dB")
+    assert drop == pytest.approx(1.0, abs=1e-3)
+
+
+def test_cubic_gain_matches_the_swept_point():
+    cubic = Cubic(A1, A3)
+    powers = np.arange(-40.0, 1.0)
+    point = compression_point(powers, [cubic.gain_db(power) for power in powers])
+    print(f"swept {point:.3f} dBm, closed form {cubic.compression_dbm():.3f} dBm")
+    assert point == pytest.approx(cubic.compression_dbm(), abs=0.25)
+
+
 def test_no_compression_fails():
     powers = np.arange(-40.0, 1.0)
     with pytest.raises(MeasurementError, match="no 1 dB compression"):
         compression_point(powers, np.full(len(powers), 14.0))
+
+
+# Band-pass fit
+
+CENTRE_HZ = 58.7e9
+Q = 3.4
+PEAK = 5.5
+BAND_GHZ = np.linspace(BAND_START_HZ, BAND_STOP_HZ, 81) / 1e9
+
+
+def resonance_s21(frequency_ghz, centre=CENTRE_HZ, q=Q, peak=PEAK):
+    frequency = np.asarray(frequency_ghz) * 1e9
+    return peak / (1 + 1j * q * (frequency / centre - centre / frequency))
+
+
+def write_resonance(path, frequency_ghz=BAND_GHZ):
+    s = np.zeros((len(frequency_ghz), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.2
+    s[:, 1, 1] = 0.3
+    s[:, 0, 1] = 0.01
+    s[:, 1, 0] = resonance_s21(frequency_ghz)
+    write_s2p(path, two_port(frequency_ghz, s))
+    return path
+
+
+def test_known_resonance_recovered(tmp_path):
+    resonance = read_band(write_resonance(tmp_path / "band.s2p"), BAND_START_HZ, BAND_STOP_HZ)
+    print(f"centre {resonance.centre / 1e9:.4f} GHz, Q {resonance.q:.4f}, peak {resonance.peak:.4f}")
+    assert resonance.centre == pytest.approx(CENTRE_HZ, rel=0.02)
+    assert resonance.q == pytest.approx(Q, rel=0.02)
+    assert resonance.peak == pytest.approx(PEAK, rel=0.02)
+    assert resonance.gain(CENTRE_HZ) == pytest.approx(PEAK, rel=0.02)
+
+
+def test_order_of_band_points_does_not_matter():
+    # Ripple keeps the fit from being exact
+    magnitude = np.abs(resonance_s21(BAND_GHZ)) * (1 + 0.03 * np.sin(BAND_GHZ))
+    rising = fit_resonance(BAND_GHZ * 1e9, magnitude)
+    falling = fit_resonance(BAND_GHZ[::-1] * 1e9, magnitude[::-1])
+    print(f"centre {rising.centre:.10g} and {falling.centre:.10g} Hz, Q {rising.q:.10g} and {falling.q:.10g}")
+    assert rising == falling
+
+
+def test_band_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_band(tmp_path / "absent.s2p", BAND_START_HZ, BAND_STOP_HZ)
+
+
+def test_band_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.s2p"
+    path.write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        read_band(path, BAND_START_HZ, BAND_STOP_HZ)
+
+
+def test_band_garbled_file_fails(tmp_path):
+    path = write_resonance(tmp_path / "band.s2p")
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_band(path, BAND_START_HZ, BAND_STOP_HZ)
+
+
+def test_flat_band_fails():
+    with pytest.raises(MeasurementError):
+        fit_resonance(BAND_GHZ * 1e9, np.full(len(BAND_GHZ), 5.0))
+
+
+# Compression fit
+
+# A quintic whose gain falls faster than a cubic's, as the transistors' does
+QUINTIC_A3 = -380.0
+QUINTIC_A5 = -2.0e5
+
+
+def quintic_compression_dbm():
+    # Bisect the describing function a1 + 3/4 a3 A^2 + 5/8 a5 A^4
+    low, high = 1e-4, 1.0
+    for _ in range(100):
+        amplitude = math.sqrt(low * high)
+        gain = A1 + 0.75 * QUINTIC_A3 * amplitude**2 + 0.625 * QUINTIC_A5 * amplitude**4
+        if gain / A1 > 10 ** (-1 / 20):
+            low = amplitude
+        else:
+            high = amplitude
+    return amplitude_to_dbm(math.sqrt(low * high))
+
+
+def test_placed_tone_gives_compression_point(tmp_path):
+    high_dbm = high_tone_dbm(20 * math.log10(A1))
+    paths = [
+        write_tone(tmp_path / "low.txt", -40.0, a3=QUINTIC_A3, a5=QUINTIC_A5),
+        write_tone(tmp_path / "high.txt", high_dbm, a3=QUINTIC_A3, a5=QUINTIC_A5),
+    ]
+    cubic = fit_cubic([read_tone(path) for path in paths])
+    fitted = cubic.compression_dbm()
+    expected = quintic_compression_dbm()
+    print(f"high tone at {high_dbm:.2f} dBm, 1 dB compression of the cubic at {fitted:.3f} dBm,"
+          f" of the quintic at {expected:.3f} dBm")
+    assert fitted == pytest.approx(expected, abs=0.15)
+
+
+def test_cubic_that_never_compresses_fails():
+    cubic = fit_cubic([Tone("low", 0.003, 0.015), Tone("high", 0.03, 0.16)])
+    with pytest.raises(MeasurementError, match="never compresses"):
+        cubic.compression_dbm()

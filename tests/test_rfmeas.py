@@ -30,6 +30,8 @@ from rfmeas.figures import (
     rollett_k,
     s11_max_db,
     s21_db_at,
+    s21_min_db,
+    s21_peak_db,
     stability_b1,
 )
 from rfmeas.noise import read_noise
@@ -214,6 +216,55 @@ def test_s11_worst_on_an_interpolated_band_edge(worst_at):
     worst = s11_max_db(network, 58 * GHZ, 62 * GHZ)
     assert worst.value == pytest.approx(20 * math.log10(0.2), abs=1e-9)
     assert worst.frequency == pytest.approx(worst_at * GHZ)
+
+
+@pytest.mark.parametrize("least_at", [57, 64])
+def test_s21_least_on_either_band_edge(least_at):
+    # The points outside the band are lower still and must be left out
+    grid = [56, 57, 59, 60, 62, 64, 65]
+    transmission = {56: 0.1, 57: 4.0, 59: 5.0, 60: 5.0, 62: 5.0, 64: 4.0, 65: 0.1}
+    transmission[121 - least_at] = 3.5
+    transmission[least_at] = 2.0
+    network = matched_pad(grid, [transmission[f] for f in grid])
+    least = s21_min_db(network, 57 * GHZ, 64 * GHZ)
+    assert least.value == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+    assert least.frequency == pytest.approx(least_at * GHZ)
+
+
+def test_s21_least_on_an_interpolated_band_edge():
+    # 57 GHz falls between 56 and 58 GHz, where |S21| is 1 and 3
+    network = matched_pad([56, 58, 60, 62, 64, 66], [1.0, 3.0, 5.0, 5.0, 4.0, 4.0])
+    least = s21_min_db(network, 57 * GHZ, 64 * GHZ)
+    assert least.value == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+    assert least.frequency == pytest.approx(57 * GHZ)
+
+
+@pytest.mark.parametrize("peak_at", [58, 63])
+def test_s21_peak_in_band_either_side(peak_at):
+    # The point at 70 GHz is higher and outside the band
+    grid = [50, 58, 60, 63, 64, 70]
+    transmission = {50: 1.0, 58: 3.0, 60: 3.5, 63: 3.0, 64: 2.0, 70: 9.0}
+    transmission[peak_at] = 6.0
+    network = matched_pad(grid, [transmission[f] for f in grid])
+    peak = s21_peak_db(network, 57 * GHZ, 64 * GHZ)
+    assert peak.value == pytest.approx(20 * math.log10(6.0), abs=1e-9)
+    assert peak.frequency == pytest.approx(peak_at * GHZ)
+
+
+def test_s21_band_figures_fail_where_the_band_is_not_covered():
+    network = matched_pad([58, 60, 64], 2.0)
+    with pytest.raises(MeasurementError, match="do not cover"):
+        s21_min_db(network, 57 * GHZ, 64 * GHZ)
+    with pytest.raises(MeasurementError, match="do not cover"):
+        s21_peak_db(network, 57 * GHZ, 64 * GHZ)
+
+
+def test_s21_of_exactly_zero_in_band_is_not_finite():
+    network = matched_pad([57, 60, 64], [2.0, 0.0, 2.0])
+    with pytest.raises(MeasurementError, match="not finite"):
+        s21_min_db(network, 57 * GHZ, 64 * GHZ)
+    with pytest.raises(MeasurementError, match="not finite"):
+        s21_peak_db(network, 57 * GHZ, 64 * GHZ)
 
 
 @pytest.mark.parametrize("worst_index", [0, -1])

@@ -16,6 +16,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 NAMES = [
     "s21_60g_db",
     "nf_60g_db",
+    "s21_57_64g_db",
+    "s21_57_64g_ghz",
+    "s21_peak_db",
+    "s21_peak_ghz",
     "s11_58_62g_db",
     "s11_58_62g_ghz",
     "s11_57_64g_db",
@@ -86,6 +90,7 @@ def bench_like_run(folder):
     trim.s[BENCH_GRID == 14.5, 0, 1] = trim.s[BENCH_GRID == 14.5, 1, 0] = 0.5
     trim.s[BENCH_GRID == 61.5, 0, 0] = 0.2
     trim.s[BENCH_GRID == 63.5, 0, 0] = -0.3j
+    trim.s[BENCH_GRID == 62.5, 1, 0] = 0.2
     code0 = matched_pad(BENCH_GRID, 0.25, 0.05)
     code0.s[BENCH_GRID == 100.0, 0, 1] = code0.s[BENCH_GRID == 100.0, 1, 0] = 0.55
     write_s2p(folder / "rf_trim.s2p", trim)
@@ -129,6 +134,10 @@ def test_post_on_a_bench_like_grid(tmp_path):
     expected = {
         "s21_60g_db": 20 * math.log10(0.25),
         "nf_60g_db": 10 * math.log10(4.0),
+        "s21_57_64g_db": 20 * math.log10(0.2),
+        "s21_57_64g_ghz": 62.5,
+        "s21_peak_db": 20 * math.log10(0.5),
+        "s21_peak_ghz": 14.5,
         "s11_58_62g_db": 20 * math.log10(0.2),
         "s11_58_62g_ghz": 61.5,
         "s11_57_64g_db": 20 * math.log10(0.3),
