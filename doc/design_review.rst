@@ -179,7 +179,9 @@ and its locked limits, and those of the crossings in
        the larger Cc.
      - ``rf`` s21_budget (12 dB at 60 GHz) and the own row ``s21_band``
        (least S21 from 57 to 64 GHz at least 10 dB) at every corner, beside
-       nf, s11, s11_wide, k_budget and k_budget_code0.
+       nf, s11, s11_wide, k_budget and k_budget_code0. In the CI run of
+       commit b6f38a6 slow_hot gives 12.4 dB at 60 GHz and 11.1 dB at
+       64 GHz, and S21 peaks at 56.5 to 58.5 GHz.
    * - P2
      - ss transistors with bcs passives at 85 C and 2.25 V gave 10.05 dB
        trimmed, 9.90 dB at the stored code and 9.82 dB for the burst, against
@@ -190,7 +192,9 @@ and its locked limits, and those of the crossings in
        configuration of their own.
      - ``signoff/rielna_crossings.toml``: ``rf`` s21, s21_band, nf, s11,
        k_min, b1_min and s21_stored, and ``function`` burst_gain, at
-       slow_cold_high, fast_hot_low, slow_bcs_hot and fast_wcs_cold.
+       slow_cold_high, fast_hot_low, slow_bcs_hot and fast_wcs_cold. In the
+       CI run of commit b6f38a6 slow_bcs_hot gives 11.9 dB trimmed, 11.8 dB
+       at the stored code and 11.9 dB for the burst.
 
 Centring of the code window (R12)
 ---------------------------------

@@ -391,7 +391,7 @@ The extracted passband sat 6 to 10 GHz below the carrier
    capacitance and raises its fT, and the damping, the interstage
    capacitors and the seven lines were retuned together on the extracted
    netlist. The peaks are at 56.5 to 58.5 GHz and the least S21 from 57 to
-   64 GHz is 11.1 dB at slow_hot.
+   64 GHz is 11.1 dB at slow_hot (CI run of commit b6f38a6).
 
 Q2 on three fingers raised the noise figure past its budget
    A first candidate with three Q2 fingers reached 13.1 dB at slow_hot,
@@ -399,7 +399,9 @@ Q2 on three fingers raised the noise figure past its budget
    run on copies of the decks. Q2's base resistance grows as its fingers
    are removed, and the share of the output noise from that base resistance
    rose from 26% to 39% (.noise contributions at 60 GHz). With four fingers
-   Q2's devices give about 28% of the output noise at slow_hot.
+   Q2's devices gave about 28% of the output noise at slow_hot, in a .noise
+   run at a point of the search near the final one, and the final design
+   gives 4.37 dB there (CI run of commit b6f38a6).
 
 Noise steps taken at one point did not extrapolate
    The scratch search first bounded the noise figure with its slope at the
@@ -426,4 +428,5 @@ K at code 0 held the gain at slow_hot
    slow_hot in the scratch model, but at code 0 with vdd_lo off fast_cold
    draws 4.4 mA and its K fell to 1.21 there, just over the plan's 1.2. The search now judges K at code
    0 at tt, slow_cold, fast_cold and fast_wcs_cold too, which cost about
-   0.2 dB at slow_hot and left K at code 0 at 1.31 in the ``rf`` bench.
+   0.2 dB at slow_hot and left K at code 0 at fast_cold at 1.31 in the
+   ``rf`` bench (CI run of commit b6f38a6).

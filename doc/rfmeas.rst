@@ -50,6 +50,12 @@ Figures
    * - ``nf_60g_db``
      - noise figure for a 50 ohm source at 290 K
      - 60 GHz
+   * - ``s21_57_64g_db``
+     - least 20 log10 \|S21\|
+     - 57 to 64 GHz
+   * - ``s21_peak_db``
+     - largest 20 log10 \|S21\|
+     - 1 to 120 GHz
    * - ``s11_58_62g_db``
      - largest 20 log10 \|S11\|
      - 58 to 62 GHz
@@ -68,7 +74,8 @@ Figures
 
 Δ is S11 S22 - S12 S21. Every figure except the noise figure is taken from ``rf_trim.s2p`` unless its
 name ends in ``code0``. Each worst-case figure is followed by its frequency in GHz, under the same name
-with ``_ghz`` in place of ``_db`` or added to it (``s11_58_62g_ghz``, ``k_min_ghz``). Where the worst value
+with ``_ghz`` in place of ``_db`` or added to it (``s11_58_62g_ghz``, ``k_min_ghz``), and so is the
+peak (``s21_peak_ghz``). Where the worst value
 occurs more than once, the lowest frequency is given.
 
 A band includes both of its edges. The worst value is sought over the grid points inside the band and at

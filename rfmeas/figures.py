@@ -64,32 +64,29 @@ def s21_db_at(network, frequency):
         return finite(20.0 * np.log10(abs(s21)), "S21 in dB", network.name)
 
 
-def s11_max_db(network, start, stop):
-    points, s11 = band_samples(network.frequency, network.s[:, 0, 0], start, stop, network.name)
+def band_db(network, row, column, start, stop, pick, what, every_point=False):
+    """An extreme of one S-parameter in dB over a band, and where it falls."""
+    points, values = band_samples(network.frequency, network.s[:, row, column], start, stop, network.name)
     with np.errstate(divide="ignore"):
-        decibels = 20.0 * np.log10(np.abs(s11))
-    index = int(np.argmax(decibels))
-    return Worst(finite(decibels[index], "S11 in dB", network.name), float(points[index]))
+        decibels = 20.0 * np.log10(np.abs(values))
+    if every_point and not np.all(np.isfinite(decibels)):
+        raise MeasurementError(f"{network.name}: {what} is not finite in the band")
+    index = int(pick(decibels))
+    return Worst(finite(decibels[index], what, network.name), float(points[index]))
+
+
+def s11_max_db(network, start, stop):
+    return band_db(network, 0, 0, start, stop, np.argmax, "S11 in dB")
 
 
 def s21_min_db(network, start, stop):
     """Least S21 in dB over a band, and where it falls."""
-    points, s21 = band_samples(network.frequency, network.s[:, 1, 0], start, stop, network.name)
-    with np.errstate(divide="ignore"):
-        decibels = 20.0 * np.log10(np.abs(s21))
-    index = int(np.argmin(decibels))
-    return Worst(finite(decibels[index], "S21 in dB", network.name), float(points[index]))
+    return band_db(network, 1, 0, start, stop, np.argmin, "S21 in dB")
 
 
 def s21_peak_db(network, start, stop):
     """Largest S21 in dB over a band, and where it falls."""
-    points, s21 = band_samples(network.frequency, network.s[:, 1, 0], start, stop, network.name)
-    with np.errstate(divide="ignore"):
-        decibels = 20.0 * np.log10(np.abs(s21))
-    if not np.all(np.isfinite(decibels)):
-        raise MeasurementError(f"{network.name}: S21 in dB is not finite in the band")
-    index = int(np.argmax(decibels))
-    return Worst(float(decibels[index]), float(points[index]))
+    return band_db(network, 1, 0, start, stop, np.argmax, "S21 in dB", every_point=True)
 
 
 def determinant(s):

@@ -43,30 +43,34 @@ buffers and the lines in the same decks are schematic, with estimated wire loads
 reference's routes. For that reason `signoff` prints "met on the schematic" for every row, and
 its report lists those cells as simulated from their SPICE netlists.
 
-The figures below come from the CI run of commit bb0a9a1 (`.ci/run` on a fresh clone with an
+The figures below come from the CI run of commit b6f38a6 (`.ci/run` on a fresh clone with an
 empty HOME), read from its `build/signoff/rielna/spec/values.csv`,
-`build/signoff/rielna_macro/spec/values.csv` and bench logs. The datasheet gives every row of
-both configurations with its source and bench, in tables that `doc/figures.py` generates from
-that run. Worst is over the four corners (tt, slow_cold, slow_hot, fast_cold), both temperature
-ends where the row asks for them, and 20 mismatch seeds where the row has samples.
+`build/signoff/rielna_crossings/spec/values.csv`, `build/signoff/rielna_macro/spec/values.csv`
+and bench logs. The datasheet gives every row of the three configurations with its source and
+bench, in tables that `doc/figures.py` generates from that run. Worst is over the four corners
+(tt, slow_cold, slow_hot, fast_cold), both temperature ends where the row asks for them, and 20
+mismatch seeds where the row has samples. The crossings of supply, temperature and process are
+the four corners of `signoff/rielna_crossings.toml`.
 
 | figure | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 14.0 dB | 10.6 dB | slow_hot | extracted |
-| S21 against the plan's budget (out of reach) | at least 12 dB | 14.0 dB | 10.6 dB | slow_hot | extracted |
-| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.34 dB | 4.37 dB | slow_hot | extracted |
-| S11, 58 to 62 GHz | at most -8 dB | -19.5 dB | -17.1 dB | fast_cold | extracted |
-| least K and B1, 1 to 120 GHz, trimmed and at code 0 | above 1, above 0 | 1.94, 0.153 | 1.50, 0.140 | fast_cold, slow_hot | extracted |
+| S21 at 60 GHz (and the plan's budget) | at least 10 dB (12 dB) | 16.3 dB | 12.4 dB | slow_hot | extracted |
+| least S21, 57 to 64 GHz | at least 10 dB | 15.2 dB | 11.1 dB | slow_hot | extracted |
+| S21 peak | | 16.5 dB at 57.5 GHz | 56.5 to 58.5 GHz | over the corners | extracted |
+| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.24 dB | 4.37 dB | slow_hot | extracted |
+| S11, 58 to 62 GHz | at most -8 dB | -14.6 dB | -11.5 dB | fast_cold | extracted |
+| least K and B1, 1 to 120 GHz, trimmed | above 1, above 0 (plan 1.2, 0.1) | 1.99, 0.152 | 1.42, 0.138 | fast_cold, slow_hot | extracted |
+| least K and B1 at code 0 with vdd_lo off | above 1, above 0 (plan 1.2, 0.1) | 2.17, 0.150 | 1.31, 0.137 | fast_cold, slow_hot | extracted |
+| S21 at 60 GHz and least S21, 57 to 64 GHz, at the crossings | at least 10 dB | | 11.9 dB, 11.5 dB | slow_bcs_hot | extracted |
 | power, both rails, after the search | at most 18 mW | 10.7 mW | | tt only | extracted |
-| core current error after the search | at most 7% | 0.1% to 2.0% | 2.7% | slow_hot, seed 20 | extracted |
+| core current error after the search | at most 7% | 0.0% to 3.1% | 3.8% | fast_cold, seed 10 | extracted |
 | search length | at most 20 cycles | 18 | 18 | every run | extracted |
-| final code | 2 to 29 | 14 to 19 | 4 to 26 | slow_hot, fast_cold | extracted |
-| one DAC LSB, share of 3 mA (out of reach) | 1.5% to 1.8% | 1.65% | 1.43% to 1.89% | slow_hot, fast_cold | extracted |
-| 60 GHz burst gain, whole circuit | at least 10 dB | 13.7 dB | 10.3 dB | slow_hot | extracted |
-| reference start-up, 20 ns ramp | at most 60 ns | 45.7 ns | 57.8 ns | slow_hot | extracted |
-| model S21 against the transistors at 60 GHz | at most 1 dB | 0.014 dB | 0.014 dB | tt | model |
-| model S21 at 60 GHz | at least 10 dB | 14.0 dB | 10.6 dB | slow_hot | model |
-| input 1 dB compression (stretch, unmet) | at least -20 dBm | -18.7 dBm | -22.0 dBm | fast_cold | model |
+| final code | 2 to 29 | 14 to 19 | 5 to 26 | slow_hot, fast_cold | extracted |
+| one DAC LSB, share of 3 mA (out of reach) | 1.5% to 1.8% | 1.65% | 1.43% to 1.90% | slow_hot, fast_cold | extracted |
+| 60 GHz burst gain, whole circuit | at least 10 dB | 16.2 dB | 12.2 dB (11.9 dB at the crossings) | slow_hot (slow_bcs_hot) | extracted |
+| reference start-up, 20 ns ramp | at most 60 ns | 45.0 ns | 58.1 ns | slow_hot | extracted |
+| model S21 against the transistors, at 60 GHz and over 57 to 64 GHz | at most 1 dB | 0.05, 0.08 dB | 0.11, 0.11 dB | fast_cold | model |
+| input 1 dB compression (stretch, unmet) | at least -20 dBm | -24.0 dBm | -28.2 dBm | fast_cold | model |
 | logic slack, slow and fast corner, 5% derate | at least 0 ns | 0.36, 0.09 ns | | flow's own corners | routed logic |
 | violations left by the detailed router | 0 | 0 | | | routed logic |
 | macro area | at most 100,000 um2 | 67,986 um2 | | | layout |
@@ -76,13 +80,17 @@ of 113.7 um by 113.7 um (12,919 um2, core 5,915 um2) with 136 standard cells. Th
 configuration passed DRC with no errors and LVS with a match. The four planted faults were
 caught: the search logic's (by its testbench), the reference without its start-up branch (by
 the start-up row on a 100 us ramp), a DAC unit's drain left open in the layout (by LVS), and
-the lines Le and Ls exchanged in the top level (by the model's gain, 5.9 to 8.3 dB over the
-corners). The CI run took 15 min 54 s on 8 cores.
+the lines Le and Ls exchanged in the top level (by the model's gain, 3.1 to 6.8 dB over the
+corners). The CI run took 25 min 14 s on 8 cores, two of which were running `make compression`
+at the same time.
 
-`signoff/rielna.toml` ends SIGNOFF OPEN on two rows, both out of reach with three recorded
-attempts each in `signoff/attempts/`: the plan's S21 budget of 12 dB at slow_hot and the plan's
-LSB window. `signoff/rielna_macro.toml` ends SIGNOFF PASS. `signoff/pending` also lists the
-misses of the crossings run (Crossings document), which is made once outside CI.
+`signoff/rielna.toml` ends SIGNOFF OPEN on one row, the plan's LSB window, out of reach with
+three recorded attempts in `signoff/attempts/`. `signoff/rielna_crossings.toml` and
+`signoff/rielna_macro.toml` end SIGNOFF PASS. The input compression point is a stretch row and
+gates nothing. It is met at slow_hot only: the output power at the 1 dB point is -8.3 to
+-9.2 dBm at every corner, so the input point falls as the gain rises toward fast_cold
+(Datasheet, section Unmet rows). `signoff/pending` also lists the misses of the run of every block's bench at the
+crossings (Crossings document), which is made once outside CI.
 
 ## Quick start
 
@@ -96,16 +104,19 @@ and matplotlib, from `requirements.txt`). `make check` builds the trim logic for
 d_cosim, compiles the channel model with OpenVAF, draws the macro's GDS with KLayout, extracts
 it and joins its parallel fingers, runs the pytest suite, and then runs `signoff run` on every
 configuration in `signoff/`: `rielna_macro.toml` checks the drawn macro alone (DRC, LVS,
-extraction and its own rows), and `rielna.toml` runs every bench on the extracted macro, the
-channel model's bench and the logic's OpenROAD flow. CI runs the same two commands in
+extraction and its own rows), `rielna.toml` runs every bench on the extracted macro, the
+channel model's bench and the logic's OpenROAD flow, and `rielna_crossings.toml` runs the rf
+and function benches at the four crossings. CI runs the same two commands in
 `.ci/run`, which also installs the system packages and prints `signoff/pending` at the end.
 
 While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner, and
-`make flow` takes the trim logic through the OpenROAD flow alone. `make curves` runs the rf
-bench at the four corners and the trim bench at tt, collects the datasheet's curve data into
-`doc/data/` and plots them; `make plot` plots again from the committed data and the GDS.
-`make crossings` runs each block's shortest bench at the crossings of supply, temperature and
-process (see the Crossings document). It is run once by hand and not in CI.
+`make flow` takes the trim logic through the OpenROAD flow alone. After `make check`,
+`make curves` runs the trim bench at tt, collects the datasheet's curve data and the Touchstone
+file of each corner into `doc/data/` from the check's rf runs, and plots them; `make plot` plots
+again from the committed data and the GDS. `make crossings` runs each block's shortest bench at
+the crossings of supply, temperature and process (see the Crossings document), and
+`make compression` sweeps the transistors' input power at 60 GHz against the channel model at tt
+and slow_hot. Both are run once by hand and not in CI.
 
 ## Tools
 
@@ -136,5 +147,5 @@ process (see the Crossings document). It is run once by hand and not in CI.
 | `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `settle`, `function`, `reference`, `comparator` and `macro_dc`, the loop-gain script `reference_loop.py` and the channel model's bench `model.py`, each with its decks |
 | `rfmeas/` | Touchstone and `.noise` readers, S21, S11, K, B1 and NF at 290 K |
 | `tests/` | pytest cases, the logic testbenches and the planted faults |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, the pending list, and the crossings configuration in `signoff/crossings/` |
+| `signoff/` | the sign-off configurations (`rielna`, `rielna_macro` and `rielna_crossings`), the copy of the locked limits, the pending list, the attempts' records, and in `signoff/crossings/` the configuration that runs every block's bench at the crossings |
 | `doc/` | the datasheet with its curves and their data (`curves.py`, `data/`), the design review, the design failures, and pages on the layout, the logic, the bias reference, the comparator, the crossings and the measurements |
