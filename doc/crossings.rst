@@ -98,12 +98,13 @@ The misses
 Two figures miss a limit of the plan at a crossing. Each stands in the
 pending list with its figure. No limit of the specification is missed.
 
-- ``ref_startup``, 77.4 ns at slow_bcs_hot against 60 ns. ibias settles
-  within 1% well inside the limit; the DAC's gate node, 610 um2 of 6 um long
-  gates charged by about 110 uA, settles last, with a tail near 15 ns
-  behind the mirror loop's own tail near 10 ns. Units 4 um long brought it
-  to 53.7 ns but took S21 at slow_hot under the specification's 10 dB at
-  the stored code on the design of that time, so they were not kept (Design
-  failures, section Shorter DAC units loaded vb1 at slow_hot).
+- ``ref_startup``, 77.4 ns at slow_bcs_hot against 60 ns. The DAC's gate
+  node, 610 um2 of 6 um long gates charged by about 110 uA, settles last
+  (Design failures, section The reference started late at a crossing).
+  Units 4 um long brought it to 53.7 ns, but in the CI run of commit
+  70fc0de they took S21 at slow_hot under the specification's 10 dB at the
+  stored code and the headroom bench lost its operating point at fast_cold,
+  so they were not kept (Design failures, section Shorter DAC units loaded
+  vb1 at slow_hot). They have not been tried on the present core.
 - ``dac_lsb``, 1.816% at fast_hot_low, 0.016% over the plan's 1.8%: the same
   rppd spread that gives 1.43% to 1.90% over the four corners.

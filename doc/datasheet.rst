@@ -521,8 +521,9 @@ crossings. One row of the plan's own budgets and one stretch row are not.
   dBm, which it meets at slow_hot only (-19.7 dBm). The output power at the
   1 dB point (ip1db plus S21 less 1 dB) is -8.3 to -9.2 dBm at every corner,
   so the input point follows the gain, which is highest at fast_cold. The
-  first drawn design's output compressed at -6.2 to -6.5 dBm, and its gain
-  at 60 GHz was 2.3 to 2.8 dB lower.
+  first drawn design's output compressed at -6.2 to -6.5 dBm (transistor
+  tones on commit d6a8e13, run outside sign-off), and its gain at 60 GHz was
+  1.8 to 2.8 dB lower (CI runs of commits d6a8e13 and b6f38a6).
 
 At the four crossings every receive row and the burst gain are met in CI
 (Crossings table above), with the least S21 of 11.9 dB at 60 GHz and 11.5 dB

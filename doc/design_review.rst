@@ -169,8 +169,9 @@ and its locked limits, and those of the crossings in
      - The extracted passband was centred 6 to 10 GHz below the carrier. S21
        peaked at 50.5 GHz (slow_hot), 52.5 GHz (tt) and 54 GHz (fast_cold),
        so slow_hot gave 10.6 dB at 60 GHz and 9.1 dB at 64 GHz, while NF was
-       lowest near 61 to 64 GHz. The RF-node wiring pulled the resonances
-       down and the lines kept their schematic values.
+       lowest near 61 to 64 GHz (CI run of commit d6a8e13). The RF-node
+       wiring pulled the resonances down and the lines kept their schematic
+       values.
      - high
      - Q2 runs on four fingers at twice Q1's density (the replica still
        copies Q1), and the damping resistors, Cin, Ct1, Cc, Ct2, Cout and the
@@ -185,8 +186,8 @@ and its locked limits, and those of the crossings in
    * - P2
      - ss transistors with bcs passives at 85 C and 2.25 V gave 10.05 dB
        trimmed, 9.90 dB at the stored code and 9.82 dB for the burst, against
-       the specification's 10 dB. The crossings ran once outside CI, so no
-       row failed.
+       the specification's 10 dB (``make crossings`` on commit bad538e). The
+       crossings ran once outside CI, so no row failed.
      - high
      - P1's redesign, and the four crossings run in CI as the corners of a
        configuration of their own.

@@ -239,7 +239,8 @@ The reference started late at a crossing
    lv gates on about 110 uA, settles with a tail near 15 ns behind the mirror
    loop's. Resizing the two mirror-gate capacitors at that crossing moved the
    figure between 52 and 95 ns, not monotonically, and was not adopted. On
-   the extracted macro the same crossing gave 77.0 ns. Not mended: it stands
+   the extracted macro the same crossing gave 77.0 ns, and 77.4 ns with the
+   present core (``make crossings`` on commit b6f38a6). Not mended: it stands
    in the pending list with the attempts below.
 
 Shorter DAC units loaded vb1 at slow_hot
@@ -395,10 +396,10 @@ The extracted passband sat 6 to 10 GHz below the carrier
 
 Q2 on three fingers raised the noise figure past its budget
    A first candidate with three Q2 fingers reached 13.1 dB at slow_hot,
-   but its noise figure was 4.92 dB there and 3.73 dB at tt, in an ``rf``
-   run on copies of the decks. Q2's base resistance grows as its fingers
+   but its noise figure was 4.92 dB there and 3.73 dB at tt, in ``signoff
+   sim`` runs of the ``rf`` bench on a scratch copy of the project. Q2's base resistance grows as its fingers
    are removed, and the share of the output noise from that base resistance
-   rose from 26% to 39% (.noise contributions at 60 GHz). With four fingers
+   rose from 26% to 39% (.noise contributions at 60 GHz, in scratch decks). With four fingers
    Q2's devices gave about 28% of the output noise at slow_hot, in a .noise
    run at a point of the search near the final one, and the final design
    gives 4.37 dB there (CI run of commit b6f38a6).
@@ -430,3 +431,24 @@ K at code 0 held the gain at slow_hot
    0 at tt, slow_cold, fast_cold and fast_wcs_cold too, which cost about
    0.2 dB at slow_hot and left K at code 0 at fast_cold at 1.31 in the
    ``rf`` bench (CI run of commit b6f38a6).
+
+The model bench's compression check failed at fast_cold
+   With the retuned passband the model bench stopped at fast_cold: its
+   swept 1 dB point was -28.213 dBm against its cubic's closed form of
+   -28.430 dBm, outside the 0.1 dB it allowed (``signoff sim`` of the model
+   bench on commit b6f38a6's design). The compiled model was right. The
+   sweep takes its reference gain at -40 dBm, which at the highest gain is
+   already compressed by a few hundredths of a dB, and it interpolates
+   between 1 dB steps on a steep curve, so both moved the swept point. The
+   check now reads the cubic's own gain at the swept powers through the same
+   interpolation and holds the two within 0.05 dB, and a pytest case holds
+   the closed form to a 1 dB drop.
+
+The centred passband lowered the compression point
+   The stretch row ip1db went from -18.7 dBm at tt and -22.0 dBm at
+   fast_cold (CI run of commit bb0a9a1) to -24.0 and -28.2 dBm (CI run of
+   commit b6f38a6). The gain at 60 GHz rose by 1.8 to 2.8 dB, and the output
+   power at the 1 dB point fell from -6.2 to -6.5 dBm (transistor tones on
+   commit d6a8e13) to -8.3 to -9.2 dBm. Not mended: the gain spread over the
+   corners is held by K at code 0 at fast_cold, and the output stage was not
+   retuned for compression. It stands as an unmet stretch row.
