@@ -78,7 +78,7 @@ sim: all
 # Run each block's shortest bench at the crossings of supply, temperature and
 # process, once and outside CI
 CROSSINGS := slow_cold_high,fast_hot_low,slow_bcs_hot,fast_wcs_cold
-CROSSING_BENCHES := reference reference_loop rf headroom settle comparator function trim
+CROSSING_BENCHES := reference reference_loop rf headroom settle comparator function supply_stress trim
 
 crossings: all
 	signoff sim -j 8 signoff/crossings/rielna_crossings.toml $(CROSSING_BENCHES) \

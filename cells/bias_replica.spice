@@ -36,11 +36,17 @@ xre3 edc gnd gnd rppd w=2u l=2.8u
 * vb2 divider
 * Two diodes in the lower leg give vb2 a supply slope near 0.72 and track
 * Q2's VBE, which keeps both Vce inside 0.88 to 1.34 V.
+* Cvb2 returns to vcc_rf and the core's Cb2 to gnd, so on a supply step
+* faster than the divider vb2 moves by about 0.57 of the step. Q2's emitter
+* then follows vcc_rf up closely enough to hold Vce2 under 1.6 V when the
+* supply rises in 20 ns with Q1 already drawing current, while mid stays low
+* enough to hold Vce1 under 1.6 V before Q1 conducts. A larger share raises
+* Vce1 on the first power-up, a smaller one Vce2 on the return.
 xru vcc_rf vb2 gnd rppd w=0.5u l=4.7u   ; 2.5 kohm
 xrl vb2 dv2 gnd rppd w=0.5u l=12.3u   ; 6.5 kohm
 xqv2 dv2 dv2 dv1 gnd npn13G2
 xqv1 dv1 dv1 gnd gnd npn13G2
-xcvb2 vb2 gnd cap_cmim w=30u l=30u
+xcvb2 vb2 vcc_rf cap_cmim w=30u l=43u   ; 1.9 pF against Cb2's 1.35 pF
 
 * tester reference
 * Rref = 4 Rs from the same unit, so vref = iref Rref tracks vsense.

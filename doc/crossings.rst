@@ -6,8 +6,9 @@ pairing. The crossings set them against each other, and set the passives'
 corner against the transistors'. They are the four corners of a sign-off
 configuration of their own, ``signoff/rielna_crossings.toml``, which
 ``make check`` runs in CI. It judges the ``rf`` bench against the
-specification's receive limits and the own row ``s21_band``, and the
-``function`` bench's burst gain. The plan's K budget of 1.2 is a stretch row
+specification's receive limits and the own row ``s21_band``, the
+``function`` bench's burst gain, and the ``supply_stress`` bench's largest
+Vce over a 20 ns power-up and a vcc_rf dropout. The plan's K budget of 1.2 is a stretch row
 there. A configuration holds five corners at most, so the crossings do not
 join the lock's corners.
 
@@ -24,7 +25,8 @@ Every block's shortest bench runs at the crossings once by hand, outside CI,
 with ``make crossings``::
 
     signoff sim -j 8 signoff/crossings/rielna_crossings.toml \
-      reference reference_loop rf headroom settle comparator function trim \
+      reference reference_loop rf headroom settle comparator function \
+      supply_stress trim \
       --corner slow_cold_high,fast_hot_low,slow_bcs_hot,fast_wcs_cold \
       --samples 0 --out build/signoff/crossings
 

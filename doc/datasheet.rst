@@ -424,7 +424,11 @@ Operating conditions
 
 The figures are verified at the four corners below, except where a row names
 tt only. The headroom and stored-code rows also run at both ends of the
-temperature range on each corner's process and supplies.
+temperature range on each corner's process and supplies. So do the
+supply-step rows, which take the largest Vce of Q1 and Q2 over a whole
+transient: both rails ramped from 0 V in 20 ns, then vcc_rf dropped to 0 V in
+10 ns, held off for 50 ns and ramped back in 20 ns. They run again at
+2.75 V with vdd_lo at 1.32 V on tt and on ss transistors with wcs passives.
 
 .. list-table::
    :header-rows: 1
@@ -464,8 +468,8 @@ temperature range on each corner's process and supplies.
 The testbenches drive the circuit as a chip would. Each supply comes through
 a bond wire of 1 nH and 0.5 ohm onto the macro's own decoupling, the RF ports
 are 50 ohm, the clock and the digital inputs pass through kit buffers, and
-iref is a current source with 1 Mohm and 2 pF beside it. The receive rows
-and the whole circuit's burst gain are also verified at the four crossings of
+iref is a current source with 1 Mohm and 2 pF beside it. The receive rows,
+the whole circuit's burst gain and the supply-step Vce are also verified at the four crossings of
 supply, temperature and process that the Crossings document gives, in a
 configuration of their own (``signoff/rielna_crossings.toml``).
 

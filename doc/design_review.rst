@@ -196,6 +196,13 @@ and its locked limits, and those of the crossings in
        slow_cold_high, fast_hot_low, slow_bcs_hot and fast_wcs_cold. In the
        CI run of commit b6f38a6 slow_bcs_hot gives 11.9 dB trimmed, 11.8 dB
        at the stored code and 11.9 dB for the burst.
+   * - P3
+     - At 2.75 V Q2's Vce reached 2.0 V as vcc_rf returned after a dropout;
+       DC rows missed it.
+     - high
+     - vb2's divider plate returns to vcc_rf.
+     - ``supply_stress`` rows ``vce_supply_steps`` and
+       ``vce_supply_steps_high``, every corner and crossing.
 
 Centring of the code window (R12)
 ---------------------------------

@@ -452,3 +452,26 @@ The centred passband lowered the compression point
    commit d6a8e13) to -8.3 to -9.2 dBm. Not mended: the gain spread over the
    corners is held by K at code 0 at fast_cold, and the output stage was not
    retuned for compression. It stands as an unmet stretch row.
+
+Q2's Vce passed 1.6 V on a fast supply step
+   The headroom rows read Vce at DC operating points only, and no bench
+   recorded a device voltage while the supplies moved. The ``supply_stress``
+   bench (both rails from 0 V in 20 ns through the bond wires, then vcc_rf
+   to 0 V in 10 ns, 50 ns off and back in 20 ns) gave Vce2 1.921 V on the
+   ramp and 2.003 V on the return at ss transistors with wcs passives,
+   2.75 V and -20 C, 1.860 V at tt, and 1.726 V at the tt corner itself
+   (``signoff sim`` of that bench on commit e95db2a's design). vb2 was
+   charged through the divider's 2.5 kohm into two 1.35 pF plates to gnd
+   and lagged the supply by about 7 ns. Q2's collector followed vcc_rf
+   while its emitter followed vb2, and after the dropout Q1 drew its full
+   current at once from a vb1 that had kept its charge. The divider's plate
+   in the replica block now returns to vcc_rf and is 30 um by 43 um
+   (1.9 pF), so vb2 moves with a fast step by a share of it. A plate added
+   from vcc_rf with both gnd plates kept (2, 4 and 6 pF) left Vce2 at 1.83,
+   1.70 and 1.57 V (at 2.75 V on tt and ss transistors, -20 and 85 C).
+   Moving the 30 um plate to vcc_rf gave 1.56 V. Larger
+   plates on vcc_rf (35, 40, 45 and 50 um square) lowered Vce2 to 1.53,
+   1.50, 1.46 and 1.42 V but raised Vce1 on the first ramp, taken before Q1
+   conducts, to 1.52, 1.53, 1.54 and 1.56 V (every condition of the two
+   rows, scratch runs of the extracted netlist with the plate edited). The
+   plate drawn gives 1.52 V for each device at its worst.

@@ -35,6 +35,11 @@ TOP_TRACK = 24.39
 Y_STACK = 40.0
 QV1_X, QV2_X, QR2_X = 57.5, 65.0, 76.0
 
+# vb2's cap: 30 um by 43 um (1.9 pF) between vb2 and vcc_rf, with its supply
+# tap west of the plate, clear of the edc sheet on Metal4
+VB2_CAP_L = 43.0
+VB2_CAP_VIA_X, VB2_CAP_TAP_Y = 89.0, 70.0
+
 # Metal3 spines and the cap vias beside the array
 ES_X, GND_X = 45.4, 55.5
 CR1_X, VB1_X = 85.8, 86.4
@@ -364,14 +369,19 @@ def draw(layout):
     rect(cell, "Metal5", box(39.5, 4.5, west_ring + 0.4, 5.5))
     via(cell, "Metal1", "Metal5", west_ring, 5.0, 1.2, 1.2)
 
-    # Place the decoupling caps on the east edge
-    decoupling_cap = pcell(layout, "cmim", w="30u", l="30u")
-    put(cell, decoupling_cap, 90.0, 0.6)
-    put(cell, decoupling_cap, 90.0, 32.4)
+    # Place the vb1 and vb2 caps on the east edge
+    # vb1's cap returns to gnd. vb2's returns to vcc_rf, so that vb2 follows a
+    # fast supply step and holds Q2's Vce; its bottom plate takes vcc_rf on
+    # Metal2 under the vb1 spine and up a via stack west of the plate.
+    put(cell, pcell(layout, "cmim", w="30u", l="30u"), 90.0, 0.6)
+    put(cell, pcell(layout, "cmim", w="30u", l=f"{VB2_CAP_L}u"), 90.0, 32.4)
     top_plate(cell, EAST_VIA_X, 20.0, 91.0)
     top_plate(cell, EAST_VIA_X, vb2_y, 91.0)
     wire(cell, "Metal3", VB1_X + 0.3, 20.0, WIDTH - 0.3, 20.0, 0.6)
-    rect(cell, "Metal5", box(100.0, 31.1, 110.0, 31.9))
+    m2_m3(cell, QR2_X - 0.6, VB2_CAP_TAP_Y)
+    track(cell, VB2_CAP_TAP_Y, QR2_X - 0.6, VB2_CAP_VIA_X)
+    via(cell, "Metal2", "Metal5", VB2_CAP_VIA_X, VB2_CAP_TAP_Y, 1.1, 1.1)
+    rect(cell, "Metal5", box(VB2_CAP_VIA_X - 0.55, VB2_CAP_TAP_Y - 0.55, 91.0, VB2_CAP_TAP_Y + 0.55))
     rect(cell, "Metal5", box(east_ring - 0.4, 4.5, 90.0, 5.5))
     rect(cell, "Metal1", box(column(8) + 0.9, 3.9, east_ring + 0.42, 6.1))
     via(cell, "Metal1", "Metal5", east_ring - 0.4, 5.0, 1.6, 2.1)

@@ -105,8 +105,8 @@ d_cosim, compiles the channel model with OpenVAF, draws the macro's GDS with KLa
 it and joins its parallel fingers, runs the pytest suite, and then runs `signoff run` on every
 configuration in `signoff/`: `rielna_macro.toml` checks the drawn macro alone (DRC, LVS,
 extraction and its own rows), `rielna.toml` runs every bench on the extracted macro, the
-channel model's bench and the logic's OpenROAD flow, and `rielna_crossings.toml` runs the rf
-and function benches at the four crossings. CI runs the same two commands in
+channel model's bench and the logic's OpenROAD flow, and `rielna_crossings.toml` runs the rf,
+function and supply_stress benches at the four crossings. CI runs the same two commands in
 `.ci/run`, which also installs the system packages and prints `signoff/pending` at the end.
 
 While designing, `make sim BENCH=rf CORNER=slow_hot` runs one bench at one corner, and
@@ -144,7 +144,7 @@ and slow_hot. Both are run once by hand and not in CI.
 | `model/` | the Verilog-A channel model and its fit `fit.py` |
 | `flow/` | the OpenROAD flow script of the trim logic, its settings and constraints |
 | `layout/` | the KLayout scripts that draw the macro, its plot, and `join_devices.py`, which joins the extracted netlist's parallel fingers |
-| `benches/` | the ngspice testbenches `rf`, `headroom`, `trim`, `settle`, `function`, `reference`, `comparator` and `macro_dc`, the loop-gain script `reference_loop.py` and the channel model's bench `model.py`, each with its decks |
+| `benches/` | the ngspice testbenches `rf`, `headroom`, `supply_stress`, `trim`, `settle`, `function`, `reference`, `comparator` and `macro_dc`, the loop-gain script `reference_loop.py` and the channel model's bench `model.py`, each with its decks |
 | `rfmeas/` | Touchstone and `.noise` readers, S21, S11, K, B1 and NF at 290 K |
 | `tests/` | pytest cases, the logic testbenches and the planted faults |
 | `signoff/` | the sign-off configurations (`rielna`, `rielna_macro` and `rielna_crossings`), the copy of the locked limits, the pending list, the attempts' records, and in `signoff/crossings/` the configuration that runs every block's bench at the crossings |
