@@ -56,7 +56,8 @@ s11                        <= -8        -14.22    -13.44    -17.77    -10.35    
 s11_wide (stretch)         <= -10       -13.84    -11.92    -15.76    -10.10    dB
 k_min                      >= 1         2.041     1.901     3.196     1.295
 k_budget (stretch)         >= 1.2       2.041     1.901     3.196     1.295
-K at code 0                (plan 1.2)       1.977     1.834     7.656     1.205
+K at code 0                (plan 1.2)       1.977     1.834     (not      1.205
+                                                            stated)
 b1_min                     >= 0         0.140     0.166     0.166     0.139
 B1 at code 0               (plan 0.1)       0.140     0.166     0.157     0.140
 s21_stored                 >= 10        15.42     16.72     11.78     20.40     dB
@@ -89,7 +90,10 @@ trim error                 <= 7         0.82      0.46      0.14      0.59      
 The headroom figures are at each crossing's own temperature, since the
 configuration of the crossings asks for no second temperature. The receive
 rows of CI are judged at the trimmed code, and K and B1 at code 0 are printed
-by the same runs. Every block worked at every
+by the same runs. K at code 0 is not stated at slow_bcs_hot, where the bench
+read 7.66 against 3.20 trimmed: at tt its code-0 figure moved by up to 0.27
+with changes that should not move it (Design failures, section K at code 0
+moved with an unrelated plate). Every block worked at every
 crossing: the reference started, the search ended on a code inside 2 to 29
 in 18 cycles, the comparator decided with no wrong polarity, and the burst
 passed with gain.

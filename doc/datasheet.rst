@@ -537,6 +537,15 @@ document, section The misses), gives the bias reference's start-up 77.4 ns
 against 60 ns at that crossing, and one LSB of 1.816% against 1.8% at ff
 transistors with bcs passives, 85 C and 2.25 V.
 
+Figures not stated
+~~~~~~~~~~~~~~~~~~
+
+The least K at code 0 with vdd_lo off is not stated at tt. The ``rf``
+bench's figure there moved by up to 0.27 with changes to the size of vb2's
+divider plate, which moved the trimmed K by up to 0.07, so it does not tell
+the circuit's K in that state (Design failures, section K at code 0 moved
+with an unrelated plate). The worst entry, at fast_cold, is stated.
+
 Channel model
 ~~~~~~~~~~~~~
 
@@ -704,8 +713,10 @@ at those conditions. The steps follow the ``trim`` testbench.
    trim_fail is cleared. The code is held until rst_n, the next search or the
    next load.
 
-A code found this way holds the core current within 3.4% of 3 mA at every
-corner's supply, at -20 C and at 85 C (stored-code row in the CI run of
-commit b6f38a6). Every testbench
+On a nominal part, with no mismatch draw, a code found this way holds the
+core current within 3.4% of 3 mA at every corner's supply, at -20 C and at
+85 C (stored-code row in the CI run of commit b6f38a6). The held code was not
+run over mismatch seeds, so the figure is not a trimmed part's accuracy in
+the field. Every testbench
 keeps the tester current on iref, including the power cycle with trim_load,
 so operation with iref left open has not been simulated.

@@ -475,3 +475,18 @@ Q2's Vce passed 1.6 V on a fast supply step
    conducts, to 1.52, 1.53, 1.54 and 1.56 V (every condition of the two
    rows, scratch runs of the extracted netlist with the plate edited). The
    plate drawn gives 1.52 V for each device at its worst.
+
+K at code 0 moved with an unrelated plate
+   The datasheet gave the least K at code 0 with vdd_lo off as 2.17 at tt
+   (``rf`` bench, CI run of commit b6f38a6), above the trimmed 1.99 although
+   the core then carries 3.86 mA against 3.0 mA. The same deck on commit
+   e95db2a's extracted netlist read 2.17, 1.98 and 1.91 with vb2's gnd plate
+   in the replica drawn 30 um by 30, 20 and 43 um, while the trimmed K read
+   1.99, 1.99 and 2.06 (scratch runs of the ``rf`` deck at tt, the plate
+   edited in the netlist). On the present design, with the plate at 43 um on
+   vcc_rf, it reads 1.90 and the trimmed K 1.96 (``signoff sim`` of the
+   ``rf`` bench at tt). The minimum moved from 59.5 to 52 GHz. No cause was
+   found. The tt entry is no longer stated, and the bench's code-0 state has
+   not been mended. At ss transistors with bcs passives, 85 C and 2.25 V the
+   same figure read 7.66 against 3.20 trimmed (CI run of commit b6f38a6),
+   which the Crossings document no longer states either.

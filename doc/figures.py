@@ -48,6 +48,7 @@ class Line:
     scale: float = 1.0
     words: dict | None = None
     corner: str | None = None
+    tt_note: str = ""
 
     @property
     def expected_unit(self):
@@ -86,7 +87,8 @@ GROUPS = (
         rf("Least B1, 1 to 120 GHz, trimmed", "above 0 (plan 0.1)", rows=("b1_min", "b1_budget"),
            digits=".3f"),
         rf("Least K, code 0 with vdd_lo off", "above 1 (plan 1.2)",
-           rows=("k_min_code0", "k_budget_code0"), digits=".2f"),
+           rows=("k_min_code0", "k_budget_code0"), digits=".2f",
+           tt_note="not stated, see Figures not stated"),
         rf("Least B1, code 0 with vdd_lo off", "above 0 (plan 0.1)",
            rows=("b1_min_code0", "b1_budget_code0"), digits=".3f"),
         rf("S21 at 60 GHz, code stored at 2.5 V and 27 C", "at least 10 dB", rows=("s21_stored",),
@@ -166,7 +168,8 @@ GROUPS = (
              unit="%", csv_unit="", digits=".2f"),
         trim("trim_fail, fast process at 2.75 V and 85 C", "low", rows=("trim_fast_hot",),
              words=TRIM_FLAG),
-        headroom("Core current error, stored code held over supply and temperature", "within 7%",
+        headroom("Core current error, stored code held over supply and temperature, nominal "
+                 "part (the held code was not run over mismatch seeds)", "within 7%",
                  rows=("stored_code",), unit="%", digits=".1f"),
         headroom("One DAC LSB, share of 3 mA", "1.5% to 1.8%", rows=("dac_lsb",), unit="%",
                  digits=".2f"),
@@ -581,6 +584,9 @@ def line_cells(line, configuration, values, runs, allow_missing):
         if missed(line, configuration, values):
             tags.append("unmet")
     tt, worst, corner = summarize(line, points, low_limit, high_limit)
+    # A tt figure that the datasheet does not state gives its reason instead
+    if line.tt_note:
+        tt = line.tt_note
     return row_cells(line, tags, tt, worst, corner), []
 
 

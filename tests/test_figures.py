@@ -99,6 +99,16 @@ def test_window_gives_both_ends():
     print("both ends given for a window")
 
 
+def test_tt_note_replaces_the_tt_figure(tmp_path):
+    write_run(tmp_path)
+    out = tmp_path / "electrical.rst"
+    assert figures.main(["test run", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    text = out.read_text().split("   * - Least K, code 0 with vdd_lo off")[1].split("   * -")[0]
+    assert "not stated, see Figures not stated" in text
+    assert "- 1.00" in text
+    print("tt figure withheld, worst kept")
+
+
 # Whole runs
 
 def test_complete_run_writes_every_table(tmp_path):

@@ -60,7 +60,7 @@ the four corners of `signoff/rielna_crossings.toml`.
 | NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.24 dB | 4.37 dB | slow_hot | extracted |
 | S11, 58 to 62 GHz | at most -8 dB | -14.6 dB | -11.5 dB | fast_cold | extracted |
 | least K and B1, 1 to 120 GHz, trimmed | above 1, above 0 (plan 1.2, 0.1) | 1.99, 0.152 | 1.42, 0.138 | fast_cold, slow_hot | extracted |
-| least K and B1 at code 0 with vdd_lo off | above 1, above 0 (plan 1.2, 0.1) | 2.17, 0.150 | 1.31, 0.137 | fast_cold, slow_hot | extracted |
+| least K and B1 at code 0 with vdd_lo off | above 1, above 0 (plan 1.2, 0.1) | K not stated (Datasheet, section Figures not stated), 0.150 | 1.31, 0.137 | fast_cold, slow_hot | extracted |
 | S21 at 60 GHz and least S21, 57 to 64 GHz, at the crossings | at least 10 dB | | 11.9 dB, 11.5 dB | slow_bcs_hot | extracted |
 | power, both rails, after the search | at most 18 mW | 10.7 mW | | tt only | extracted |
 | core current error after the search | at most 7% | 0.0% to 3.1% | 3.8% | fast_cold, seed 10 | extracted |
