@@ -39,33 +39,35 @@ each crossing with no mismatch draw (``--samples 0``).
 What the runs gave
 ------------------
 
-The receive rows and the burst gain are from the CI run of commit b6f38a6.
-The other figures are from ``make crossings`` on the same commit, run with
-``-j 6``, whose receive figures are the same to the last digit. "Miss" marks
-a figure outside its limit.
+The receive rows, the burst gain, the power, the quiet output and the
+supply-step Vce are from the CI run of commit 5726186. The other figures are
+from ``make crossings`` on commit b6f38a6, run with ``-j 6``, and were not
+run again: that commit differs from this one in vb2's divider plate, which
+returns to gnd there. "Miss" marks a figure outside its limit.
 
 ========================== ============ ========= ========= ========= ========= ==========
 Row                        Limit        slow_cold fast_hot  slow_bcs  fast_wcs  Unit
                                         _high     _low      _hot      _cold
 ========================== ============ ========= ========= ========= ========= ==========
-s21                        >= 10        15.32     16.92     11.93     20.15     dB
-s21_band                   >= 10        13.93     16.34     11.50     18.51     dB
-S21 peak                                56.5      59.0      58.5      57.0      GHz
-nf                         <= 7         3.13      3.64      4.88      2.20      dB
-s11                        <= -8        -14.22    -13.44    -17.77    -10.35    dB
-s11_wide (stretch)         <= -10       -13.84    -11.92    -15.76    -10.10    dB
-k_min                      >= 1         2.041     1.901     3.196     1.295
-k_budget (stretch)         >= 1.2       2.041     1.901     3.196     1.295
-K at code 0                (plan 1.2)       1.977     1.834     (not      1.205
-                                                            stated)
-b1_min                     >= 0         0.140     0.166     0.166     0.139
-B1 at code 0               (plan 0.1)       0.140     0.166     0.157     0.140
-s21_stored                 >= 10        15.42     16.72     11.78     20.40     dB
-nf_stored                  <= 7         3.12      3.66      4.90      2.17      dB
-s11_stored                 <= -8        -14.14    -13.46    -17.51    -9.98     dB
-burst_gain                 >= 10        15.14     16.93     11.95     19.98     dB
+s21                        >= 10        15.37     16.93     11.95     18.82     dB
+s21_band                   >= 10        13.97     16.33     11.51     17.49     dB
+S21 peak                                56.0      59.0      58.0      57.5      GHz
+nf                         <= 7         3.12      3.64      4.88      2.36      dB
+s11                        <= -8        -14.16    -13.43    -17.79    -11.80    dB
+s11_wide (stretch)         <= -10       -13.77    -11.91    -15.77    -11.47    dB
+k_min                      >= 1         2.017     1.890     3.168     1.684
+k_budget (stretch)         >= 1.2       2.017     1.890     3.168     1.684
+K at code 0                (plan 1.2)       1.970     1.794     3.129     1.198
+                                                                      (miss)
+b1_min                     >= 0         0.140     0.166     0.166     0.136
+B1 at code 0               (plan 0.1)       0.140     0.166     0.166     0.140
+s21_stored                 >= 10        15.42     16.82     11.80     20.41     dB
+nf_stored                  <= 7         3.12      3.65      4.90      2.17      dB
+s11_stored                 <= -8        -14.12    -13.35    -17.52    -9.95     dB
+burst_gain                 >= 10        15.14     16.95     11.96     19.99     dB
 power                      <= 18        11.73     9.82      9.82      11.69     mW
-quiet_output               <= -60       -127.2    -123.7    -132.2    -128.8    dBm
+quiet_output               <= -60       -132.2    -129.2    -133.4    -130.1    dBm
+vce_supply_steps           <= 1.6       1.524     1.276     1.330     1.503     V
 vce_max                    <= 1.6       1.217     1.029     1.065     1.212     V
 vce_max_untrimmed          <= 1.6       1.227     1.047     1.093     1.233     V
 knee_margin                >= 0         0.857     0.531     0.431     0.945     V
@@ -90,10 +92,18 @@ trim error                 <= 7         0.82      0.46      0.14      0.59      
 The headroom figures are at each crossing's own temperature, since the
 configuration of the crossings asks for no second temperature. The receive
 rows of CI are judged at the trimmed code, and K and B1 at code 0 are printed
-by the same runs. K at code 0 is not stated at slow_bcs_hot, where the bench
-read 7.66 against 3.20 trimmed: at tt its code-0 figure moved by up to 0.27
-with changes that should not move it (Design failures, section K at code 0
-moved with an unrelated plate). Every block worked at every
+by the same runs.
+
+The ``rf`` run at fast_wcs_cold in that CI run does not agree with its
+neighbours: the same deck with vb2's plate drawn 42 or 44 um tall instead of
+43 um gives S21 20.35 dB, least K 1.228 and S11 -9.98 dB there, where the CI
+run gives 18.82 dB, 1.684 and -11.80 dB, and the stored-code run of the same
+CI run gives 20.41 dB and -9.95 dB (Design failures, section One rf run at a
+crossing read 1.5 dB low and K 0.46 high). Read the trimmed fast_wcs_cold
+figures above as unverified; every limit holds in both readings, and the
+plan's K of 1.2 holds at the trimmed code by 0.03 in the neighbouring runs.
+
+Every block worked at every
 crossing: the reference started, the search ended on a code inside 2 to 29
 in 18 cycles, the comparator decided with no wrong polarity, and the burst
 passed with gain.
@@ -101,8 +111,13 @@ passed with gain.
 The misses
 ----------
 
-Two figures miss a limit of the plan at a crossing. Each stands in the
+Three figures miss a limit of the plan at a crossing. Each stands in the
 pending list with its figure. No limit of the specification is missed.
+
+- K at code 0 with vdd_lo off, 1.198 at fast_wcs_cold against the plan's
+  1.2 (1.205 in the CI run of commit b6f38a6, and 1.191 with vb2's plate
+  drawn 42 um tall). It is printed by the crossings' ``rf`` runs and judged
+  by no row there; at the four corners its row ``k_budget_code0`` holds.
 
 - ``ref_startup``, 77.4 ns at slow_bcs_hot against 60 ns. The DAC's gate
   node, 610 um2 of 6 um long gates charged by about 110 uA, settles last

@@ -27,7 +27,7 @@ every power-up.
 The drawn macro (``rielna_macro``) contains the core, the bias mirror with
 the replica and the matched resistor array, and the DAC. It measures
 262.8 um by 258.7 um (67,986 um2, the area that LVS reports in the CI run of
-commit b6f38a6). The seven lines, the bias reference, the
+commit 5726186). The seven lines, the bias reference, the
 comparator and the kit buffers between the logic and the DAC are placed
 outside it, in the top level (``rielna``). The Layout document describes the
 floorplan and the checks of the drawn macro.
@@ -529,9 +529,16 @@ crossings. One row of the plan's own budgets and one stretch row are not.
   tones on commit d6a8e13, run outside sign-off), and its gain at 60 GHz was
   1.8 to 2.8 dB lower (CI runs of commits d6a8e13 and b6f38a6).
 
-At the four crossings every receive row and the burst gain are met in CI
-(Crossings table above), with the least S21 of 11.9 dB at 60 GHz and 11.5 dB
-from 57 to 64 GHz at ss transistors with bcs passives, 85 C and 2.25 V. The
+At the four crossings every receive row, the burst gain and the supply-step
+Vce are met in CI (Crossings table above), with the least S21 of 12.0 dB at
+60 GHz and 11.5 dB from 57 to 64 GHz at ss transistors with bcs passives,
+85 C and 2.25 V. The ``rf`` run at ff transistors with wcs passives, -20 C
+and 2.75 V disagrees with runs of the same deck on a vb2 plate 1 um taller
+or shorter (S21 18.8 against 20.35 dB, K 1.68 against 1.23, S11 -11.8
+against -10.0 dB), so the Crossings table's worst K and S11 stand
+unverified; every limit holds in both readings (Crossings document, section
+What the runs gave). The least K at code 0 that those runs print there is
+1.198 against the plan's 1.2. The
 run of every block's bench at the crossings, made once outside CI (Crossings
 document, section The misses), gives the bias reference's start-up 77.4 ns
 against 60 ns at that crossing, and one LSB of 1.816% against 1.8% at ff
@@ -623,7 +630,7 @@ whose files each name the run and the commit that made them. ``python3
 doc/curves.py collect`` reads the runs and ``python3 doc/curves.py plot``
 draws the figures, and ``make curves`` runs the trim case below and both
 steps after ``make check``. The RF curves come from the ``rf`` runs of the
-CI run of commit b6f38a6, which ``make check`` leaves in
+CI run of commit 5726186, which ``make check`` leaves in
 ``build/signoff/rielna``.
 
 Each corner's S-parameters at the trimmed code, from 1 to 120 GHz in 0.5 GHz
@@ -664,7 +671,7 @@ band marks 7% about the target and the dots mark the five decisions.
    :width: 600
 
 The drawn macro, plotted by ``make plot`` from the GDS that ``make gds``
-drew at commit b6f38a6.
+drew at commit 36beff3.
 
 Trim procedure
 --------------

@@ -490,3 +490,21 @@ K at code 0 moved with an unrelated plate
    not been mended. At ss transistors with bcs passives, 85 C and 2.25 V the
    same figure read 7.66 against 3.20 trimmed (CI run of commit b6f38a6),
    which the Crossings document no longer states either.
+
+One rf run at a crossing read 1.5 dB low and K 0.46 high
+   In the CI run of commit 5726186 the ``rf`` bench at fast_wcs_cold gave
+   S21 18.82 dB at 60 GHz, least K 1.684 and S11 -11.80 dB, against 20.15 dB,
+   1.295 and -10.35 dB for the design before it (CI run of commit b6f38a6).
+   The same deck with vb2's divider plate drawn 42 or 44 um tall instead of
+   43 um gives 20.35 dB, 1.228 and -9.98 dB at both sizes, and at 30 um on
+   vcc_rf or 43 um on gnd gives K 1.24 (scratch runs of that deck with the
+   plate edited in the extracted netlist). At the seven other corners and
+   crossings the 42 um deck stays within 0.06 dB of S21 and 0.03 of K of
+   the CI run, except slow_bcs_hot (0.17 dB, 0.13). The operating points of
+   the 43 um and 42 um decks agree at every RF node and differ only on
+   floating nodes of the DAC and the comparator, by up to 15 mV; KLU in
+   place of the default solver, a tighter pivot tolerance and a 1e12 ohm
+   shunt on every node did not bring the 43 um deck to the 42 um figures,
+   and Newton's method alone found no operating point. The cause is not
+   found and the bench is not mended. Every limit holds in both readings;
+   the Crossings document gives both.

@@ -43,7 +43,7 @@ buffers and the lines in the same decks are schematic, with estimated wire loads
 reference's routes. For that reason `signoff` prints "met on the schematic" for every row, and
 its report lists those cells as simulated from their SPICE netlists.
 
-The figures below come from the CI run of commit b6f38a6 (`.ci/run` on a fresh clone with an
+The figures below come from the CI run of commit 5726186 (`.ci/run` on a fresh clone with an
 empty HOME), read from its `build/signoff/rielna/spec/values.csv`,
 `build/signoff/rielna_crossings/spec/values.csv`, `build/signoff/rielna_macro/spec/values.csv`
 and bench logs. The datasheet gives every row of the three configurations with its source and
@@ -55,22 +55,24 @@ the four corners of `signoff/rielna_crossings.toml`.
 | figure | limit | tt | worst | where | source |
 |---|---|---|---|---|---|
 | S21 at 60 GHz (and the plan's budget) | at least 10 dB (12 dB) | 16.3 dB | 12.4 dB | slow_hot | extracted |
-| least S21, 57 to 64 GHz | at least 10 dB | 15.2 dB | 11.1 dB | slow_hot | extracted |
-| S21 peak | | 16.5 dB at 57.5 GHz | 56.5 to 58.5 GHz | over the corners | extracted |
-| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.24 dB | 4.37 dB | slow_hot | extracted |
-| S11, 58 to 62 GHz | at most -8 dB | -14.6 dB | -11.5 dB | fast_cold | extracted |
-| least K and B1, 1 to 120 GHz, trimmed | above 1, above 0 (plan 1.2, 0.1) | 1.99, 0.152 | 1.42, 0.138 | fast_cold, slow_hot | extracted |
-| least K and B1 at code 0 with vdd_lo off | above 1, above 0 (plan 1.2, 0.1) | K not stated (Datasheet, section Figures not stated), 0.150 | 1.31, 0.137 | fast_cold, slow_hot | extracted |
-| S21 at 60 GHz and least S21, 57 to 64 GHz, at the crossings | at least 10 dB | | 11.9 dB, 11.5 dB | slow_bcs_hot | extracted |
+| least S21, 57 to 64 GHz | at least 10 dB | 15.2 dB | 11.2 dB | slow_hot | extracted |
+| S21 peak | | 16.5 dB at 57.5 GHz | 56 to 58.5 GHz | over the corners | extracted |
+| NF at 60 GHz, 50 ohm source at 290 K | at most 7 dB | 3.24 dB | 4.36 dB | slow_hot | extracted |
+| S11, 58 to 62 GHz | at most -8 dB | -14.6 dB | -11.7 dB | fast_cold | extracted |
+| least K and B1, 1 to 120 GHz, trimmed | above 1, above 0 (plan 1.2, 0.1) | 1.96, 0.152 | 1.44, 0.138 | fast_cold, slow_hot | extracted |
+| least K and B1 at code 0 with vdd_lo off | above 1, above 0 (plan 1.2, 0.1) | K not stated (Datasheet, section Figures not stated), 0.152 | 1.30, 0.138 | fast_cold, slow_hot | extracted |
+| S21 at 60 GHz and least S21, 57 to 64 GHz, at the crossings | at least 10 dB | | 12.0 dB, 11.5 dB | slow_bcs_hot | extracted |
+| largest Vce of Q1 and Q2, DC at every state | at most 1.6 V | 1.11 to 1.15 V | 1.30 V | fast_cold, 85 C | extracted |
+| largest Vce of Q1 and Q2, 20 ns power-up and vcc_rf dropout (every corner, 2.75 V on tt and ss, the crossings) | at most 1.6 V | 1.38 V (1.50 V at 2.75 V) | 1.52 V | fast_cold, -20 C; ss at 2.75 V, -20 C | extracted |
 | power, both rails, after the search | at most 18 mW | 10.7 mW | | tt only | extracted |
 | core current error after the search | at most 7% | 0.0% to 3.1% | 3.8% | fast_cold, seed 10 | extracted |
 | search length | at most 20 cycles | 18 | 18 | every run | extracted |
 | final code | 2 to 29 | 14 to 19 | 5 to 26 | slow_hot, fast_cold | extracted |
 | one DAC LSB, share of 3 mA (out of reach) | 1.5% to 1.8% | 1.65% | 1.43% to 1.90% | slow_hot, fast_cold | extracted |
-| 60 GHz burst gain, whole circuit | at least 10 dB | 16.2 dB | 12.2 dB (11.9 dB at the crossings) | slow_hot (slow_bcs_hot) | extracted |
-| reference start-up, 20 ns ramp | at most 60 ns | 45.0 ns | 58.1 ns | slow_hot | extracted |
+| 60 GHz burst gain, whole circuit | at least 10 dB | 16.2 dB | 12.2 dB (12.0 dB at the crossings) | slow_hot (slow_bcs_hot) | extracted |
+| reference start-up, 20 ns ramp | at most 60 ns | 44.8 ns | 58.1 ns | slow_hot | extracted |
 | model S21 against the transistors, at 60 GHz and over 57 to 64 GHz | at most 1 dB | 0.05, 0.08 dB | 0.11, 0.11 dB | fast_cold | model |
-| input 1 dB compression (stretch, unmet) | at least -20 dBm | -24.0 dBm | -28.2 dBm | fast_cold | model |
+| input 1 dB compression (stretch, unmet) | at least -20 dBm | -24.1 dBm | -28.2 dBm | fast_cold | model |
 | logic slack, slow and fast corner, 5% derate | at least 0 ns | 0.36, 0.09 ns | | flow's own corners | routed logic |
 | violations left by the detailed router | 0 | 0 | | | routed logic |
 | macro area | at most 100,000 um2 | 67,986 um2 | | | layout |
@@ -80,9 +82,8 @@ of 113.7 um by 113.7 um (12,919 um2, core 5,915 um2) with 136 standard cells. Th
 configuration passed DRC with no errors and LVS with a match. The four planted faults were
 caught: the search logic's (by its testbench), the reference without its start-up branch (by
 the start-up row on a 100 us ramp), a DAC unit's drain left open in the layout (by LVS), and
-the lines Le and Ls exchanged in the top level (by the model's gain, 3.1 to 6.8 dB over the
-corners). The CI run took 25 min 14 s on 8 cores, two of which were running `make compression`
-at the same time.
+the lines Le and Ls exchanged in the top level (by the model's gain, 4.3 to 6.9 dB over the
+corners). The CI run took 21 min 3 s on 8 cores.
 
 `signoff/rielna.toml` ends SIGNOFF OPEN on one row, the plan's LSB window, out of reach with
 three recorded attempts in `signoff/attempts/`. `signoff/rielna_crossings.toml` and
@@ -90,7 +91,11 @@ three recorded attempts in `signoff/attempts/`. `signoff/rielna_crossings.toml` 
 gates nothing. It is met at slow_hot only: the output power at the 1 dB point is -8.3 to
 -9.2 dBm at every corner, so the input point falls as the gain rises toward fast_cold
 (Datasheet, section Unmet rows). `signoff/pending` also lists the misses of the run of every block's bench at the
-crossings (Crossings document), which is made once outside CI.
+crossings (Crossings document), which is made once outside CI, and the least K at code 0 that
+the crossings' rf runs print at fast_wcs_cold (1.198 against the plan's 1.2). That crossing's
+rf run at the trimmed code disagrees with runs of the same deck on a plate 1 um taller or
+shorter (Crossings document, section What the runs gave), so its trimmed figures stand
+unverified.
 
 ## Quick start
 
