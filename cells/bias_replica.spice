@@ -37,7 +37,8 @@ xre3 edc gnd gnd rppd w=2u l=2.8u
 * Two diodes in the lower leg give vb2 a supply slope near 0.72 and track
 * Q2's VBE, which keeps both Vce inside 0.88 to 1.34 V.
 * Cvb2 returns to vcc_rf and the core's Cb2 to gnd, so on a supply step
-* faster than the divider vb2 moves by about 0.57 of the step. Q2's emitter
+* faster than the divider vb2 moves by about 0.57 of the step (the plates'
+* ratio with vb2's wiring, by hand). Q2's emitter
 * then follows vcc_rf up closely enough to hold Vce2 under 1.6 V when the
 * supply rises in 20 ns with Q1 already drawing current, while mid stays low
 * enough to hold Vce1 under 1.6 V before Q1 conducts. A larger share raises

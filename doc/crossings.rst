@@ -96,9 +96,10 @@ by the same runs.
 
 The ``rf`` run at fast_wcs_cold in that CI run does not agree with its
 neighbours: the same deck with vb2's plate drawn 42 or 44 um tall instead of
-43 um gives S21 20.35 dB, least K 1.228 and S11 -9.98 dB there, where the CI
-run gives 18.82 dB, 1.684 and -11.80 dB, and the stored-code run of the same
-CI run gives 20.41 dB and -9.95 dB (Design failures, section One rf run at a
+43 um gives S21 20.35 dB, least K 1.228 and S11 -9.98 dB there (scratch runs
+of the CI run's deck with the plate edited in its netlist), where the CI run
+gives 18.82 dB, 1.684 and -11.80 dB, and the stored-code run of the same CI
+run gives 20.41 dB and -9.95 dB (Design failures, section One rf run at a
 crossing read 1.5 dB low and K 0.46 high). Read the trimmed fast_wcs_cold
 figures above as unverified; every limit holds in both readings, and the
 plan's K of 1.2 holds at the trimmed code by 0.03 in the neighbouring runs.
@@ -115,8 +116,9 @@ Three figures miss a limit of the plan at a crossing. Each stands in the
 pending list with its figure. No limit of the specification is missed.
 
 - K at code 0 with vdd_lo off, 1.198 at fast_wcs_cold against the plan's
-  1.2 (1.205 in the CI run of commit b6f38a6, and 1.191 with vb2's plate
-  drawn 42 um tall). It is printed by the crossings' ``rf`` runs and judged
+  1.2 (CI run of commit 5726186; 1.205 in the CI run of commit b6f38a6, and
+  1.191 in a scratch run of the same deck with vb2's plate drawn 42 um
+  tall). It is printed by the crossings' ``rf`` runs and judged
   by no row there; at the four corners its row ``k_budget_code0`` holds.
 
 - ``ref_startup``, 77.4 ns at slow_bcs_hot against 60 ns. The DAC's gate

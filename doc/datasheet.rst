@@ -530,28 +530,24 @@ crossings. One row of the plan's own budgets and one stretch row are not.
   1.8 to 2.8 dB lower (CI runs of commits d6a8e13 and b6f38a6).
 
 At the four crossings every receive row, the burst gain and the supply-step
-Vce are met in CI (Crossings table above), with the least S21 of 12.0 dB at
-60 GHz and 11.5 dB from 57 to 64 GHz at ss transistors with bcs passives,
-85 C and 2.25 V. The ``rf`` run at ff transistors with wcs passives, -20 C
-and 2.75 V disagrees with runs of the same deck on a vb2 plate 1 um taller
-or shorter (S21 18.8 against 20.35 dB, K 1.68 against 1.23, S11 -11.8
-against -10.0 dB), so the Crossings table's worst K and S11 stand
-unverified; every limit holds in both readings (Crossings document, section
-What the runs gave). The least K at code 0 that those runs print there is
-1.198 against the plan's 1.2. The
-run of every block's bench at the crossings, made once outside CI (Crossings
-document, section The misses), gives the bias reference's start-up 77.4 ns
-against 60 ns at that crossing, and one LSB of 1.816% against 1.8% at ff
-transistors with bcs passives, 85 C and 2.25 V.
+Vce are met in the CI run of commit 5726186 (Crossings table above), with
+the least S21 of 12.0 dB at 60 GHz and 11.5 dB from 57 to 64 GHz at ss
+transistors with bcs passives, 85 C and 2.25 V. That run's trimmed ``rf``
+figures at ff transistors with wcs passives, -20 C and 2.75 V, which give the
+Crossings table's worst K and S11, stand unverified, and the Crossings
+document (section What the runs gave) gives the second reading; every limit
+holds in both. The plan's misses at the crossings (K at code 0, and from the
+run of every block's bench made once outside CI, the reference's start-up and
+one LSB) are in the Crossings document, section The misses.
 
 Figures not stated
 ~~~~~~~~~~~~~~~~~~
 
 The least K at code 0 with vdd_lo off is not stated at tt. The ``rf``
-bench's figure there moved by up to 0.27 with changes to the size of vb2's
-divider plate, which moved the trimmed K by up to 0.07, so it does not tell
-the circuit's K in that state (Design failures, section K at code 0 moved
-with an unrelated plate). The worst entry, at fast_cold, is stated.
+bench's figure there moved with changes to the size of vb2's divider plate
+that should not move it, more than the trimmed K did, so it does not tell the
+circuit's K in that state (Design failures, section K at code 0 moved with an
+unrelated plate, gives the runs). The worst entry, at fast_cold, is stated.
 
 Channel model
 ~~~~~~~~~~~~~

@@ -197,8 +197,8 @@ and its locked limits, and those of the crossings in
        CI run of commit b6f38a6 slow_bcs_hot gives 11.9 dB trimmed, 11.8 dB
        at the stored code and 11.9 dB for the burst.
    * - P3
-     - At 2.75 V Q2's Vce reached 2.0 V as vcc_rf returned after a dropout;
-       DC rows missed it.
+     - At 2.75 V Q2's Vce reached 2.0 V as vcc_rf returned after a dropout
+       (``signoff sim``, commit e95db2a); DC rows missed it.
      - high
      - vb2's divider plate returns to vcc_rf.
      - ``supply_stress`` rows ``vce_supply_steps`` and

@@ -474,7 +474,8 @@ Q2's Vce passed 1.6 V on a fast supply step
    1.50, 1.46 and 1.42 V but raised Vce1 on the first ramp, taken before Q1
    conducts, to 1.52, 1.53, 1.54 and 1.56 V (every condition of the two
    rows, scratch runs of the extracted netlist with the plate edited). The
-   plate drawn gives 1.52 V for each device at its worst.
+   plate drawn gives 1.52 V for each device at its worst (CI run of commit
+   5726186).
 
 K at code 0 moved with an unrelated plate
    The datasheet gave the least K at code 0 with vdd_lo off as 2.17 at tt
@@ -508,3 +509,13 @@ One rf run at a crossing read 1.5 dB low and K 0.46 high
    and Newton's method alone found no operating point. The cause is not
    found and the bench is not mended. Every limit holds in both readings;
    the Crossings document gives both.
+
+The plate on vcc_rf cost K at code 0 at a crossing
+   With vb2's divider plate on vcc_rf, the least K at code 0 with vdd_lo off
+   at ff transistors with wcs passives, -20 C and 2.75 V went from 1.205 (CI
+   run of commit b6f38a6) to 1.198 (CI run of commit 5726186), and 1.191
+   with the plate 42 um tall (scratch run of that deck), under the plan's
+   1.2. The plate lets vcc_rf reach vb2 and Q2's base feed at RF as well;
+   whether that or the bench's spread (note above) moved the figure was not
+   found. Not mended: no row judges it at the crossings, the four corners'
+   row holds, and it stands in the pending list.

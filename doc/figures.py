@@ -60,6 +60,7 @@ TRIM_FLAG = {0: "low", 1: "raised"}
 rf = partial(Line, source="extracted layout", bench="rf")
 model = partial(Line, source="model", bench="model")
 headroom = partial(Line, source="extracted layout", bench="headroom")
+supply_stress = partial(Line, source="extracted layout", bench="supply_stress")
 function = partial(Line, source="extracted layout", bench="function")
 trim = partial(Line, source="extracted layout", bench="trim")
 reference = partial(Line, source="extracted layout", bench="reference")
@@ -143,11 +144,10 @@ GROUPS = (
                  unit="mW", digits=".1f"),
         headroom("Largest Vce of Q1 and Q2", "at most 1.6 V", rows=("vce_max",), unit="V",
                  digits=".2f"),
-        Line("Largest Vce of Q1 and Q2, 20 ns power-up and vcc_rf dropout", "at most 1.6 V",
-             "extracted layout", "supply_stress", rows=("vce_supply_steps",), unit="V",
-             digits=".2f"),
-        Line("The same at 2.75 V, tt and ss transistors", "at most 1.6 V", "extracted layout",
-             "supply_stress", rows=("vce_supply_steps_high",), unit="V", digits=".2f"),
+        supply_stress("Largest Vce of Q1 and Q2, 20 ns power-up and vcc_rf dropout",
+                      "at most 1.6 V", rows=("vce_supply_steps",), unit="V", digits=".2f"),
+        supply_stress("The same at 2.75 V, tt and ss transistors", "at most 1.6 V",
+                      rows=("vce_supply_steps_high",), unit="V", digits=".2f"),
         headroom("Least Vce above the fT knee", "at least 0 V", rows=("knee_margin",), unit="V",
                  digits=".2f"),
         headroom("Largest Vce, untrimmed states", "at most 1.6 V", rows=("vce_max_untrimmed",),

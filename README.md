@@ -93,9 +93,7 @@ gates nothing. It is met at slow_hot only: the output power at the 1 dB point is
 (Datasheet, section Unmet rows). `signoff/pending` also lists the misses of the run of every block's bench at the
 crossings (Crossings document), which is made once outside CI, and the least K at code 0 that
 the crossings' rf runs print at fast_wcs_cold (1.198 against the plan's 1.2). That crossing's
-rf run at the trimmed code disagrees with runs of the same deck on a plate 1 um taller or
-shorter (Crossings document, section What the runs gave), so its trimmed figures stand
-unverified.
+trimmed rf figures stand unverified (Crossings document, section What the runs gave).
 
 ## Quick start
 
