@@ -509,8 +509,10 @@ instead.
 Unmet rows
 ~~~~~~~~~~
 
-Every limit of the specification is met at the four corners and at the four
-crossings. One row of the plan's own budgets and one stretch row are not.
+Every binding limit of the specification is met at the four corners and at
+the four crossings. One row of the plan's own budgets is not, nor are two
+stretch aims of the specification: the input compression point, and S11 from
+57 to 64 GHz at one crossing.
 
 - One DAC LSB spans 1.43% (slow_hot) to 1.90% (fast_cold) of the 3 mA
   target against the plan's 1.5% to 1.8%. The LSB is a fixed fraction of
@@ -528,17 +530,21 @@ crossings. One row of the plan's own budgets and one stretch row are not.
   first drawn design's output compressed at -6.2 to -6.5 dBm (transistor
   tones on commit d6a8e13, run outside sign-off), and its gain at 60 GHz was
   1.8 to 2.8 dB lower (CI runs of commits d6a8e13 and b6f38a6).
+- The stretch S11 of -10 dB from 57 to 64 GHz is not met at ff transistors
+  with wcs passives, -20 C and 2.75 V, where S11 from 58 to 62 GHz reads
+  -9.98 dB (second reading) and -9.95 dB at the stored code (Crossings
+  document, section What the runs gave).
 
 At the four crossings every receive row, the burst gain and the supply-step
 Vce are met in the CI run of commit 5726186 (Crossings table above), with
 the least S21 of 12.0 dB at 60 GHz and 11.5 dB from 57 to 64 GHz at ss
 transistors with bcs passives, 85 C and 2.25 V. That run's trimmed ``rf``
-figures at ff transistors with wcs passives, -20 C and 2.75 V, which give the
-Crossings table's worst K and S11, stand unverified, and the Crossings
-document (section What the runs gave) gives the second reading; every limit
-holds in both. The plan's misses at the crossings (K at code 0, and from the
-run of every block's bench made once outside CI, the reference's start-up and
-one LSB) are in the Crossings document, section The misses.
+figures at ff transistors with wcs passives, -20 C and 2.75 V are withdrawn
+(Figures not stated, below); the specification's binding limits and the
+plan's K of 1.2 hold in both readings there. The plan's misses at the
+crossings (K at code 0, and from the run of every block's bench made once
+outside CI, the reference's start-up and one LSB) are in the Crossings
+document, section The misses.
 
 Figures not stated
 ~~~~~~~~~~~~~~~~~~
@@ -548,6 +554,15 @@ bench's figure there moved with changes to the size of vb2's divider plate
 that should not move it, more than the trimmed K did, so it does not tell the
 circuit's K in that state (Design failures, section K at code 0 moved with an
 unrelated plate, gives the runs). The worst entry, at fast_cold, is stated.
+
+At ff transistors with wcs passives, -20 C and 2.75 V, the trimmed ``rf``
+figures of the CI run of commit 5726186 are withdrawn, since the same deck
+with vb2's divider plate drawn 1 um shorter or taller reads S21 1.5 dB
+higher and K 0.46 lower (Design failures, section One rf run at a crossing
+read 1.5 dB low and K 0.46 high). The Crossings table gives the second
+reading in their place for S21, S11 and K, and states no least S21 from 57
+to 64 GHz, NF or B1 at that crossing. The Crossings document, section What
+the runs gave, gives both readings.
 
 Channel model
 ~~~~~~~~~~~~~

@@ -203,6 +203,12 @@ and its locked limits, and those of the crossings in
      - vb2's divider plate returns to vcc_rf.
      - ``supply_stress`` rows ``vce_supply_steps`` and
        ``vce_supply_steps_high``, every corner and crossing.
+   * - P4
+     - Crossings tables printed a wrong fast_wcs_cold rf reading, hiding
+       a stretch S11 miss.
+     - medium
+     - Figures withdrawn; second reading printed.
+     - ``doc/figures.py`` withdrawal and its pytest cases.
 
 Centring of the code window (R12)
 ---------------------------------

@@ -507,8 +507,25 @@ One rf run at a crossing read 1.5 dB low and K 0.46 high
    place of the default solver, a tighter pivot tolerance and a 1e12 ohm
    shunt on every node did not bring the 43 um deck to the 42 um figures,
    and Newton's method alone found no operating point. The cause is not
-   found and the bench is not mended. Every limit holds in both readings;
-   the Crossings document gives both.
+   found and the bench is not mended. The specification's binding limits and
+   the plan's K of 1.2 hold in both readings; the stretch S11 of -10 dB from
+   57 to 64 GHz does not hold in the second (note below).
+
+The Crossings tables printed the wrong reading
+   The datasheet's Crossings table, generated from the CI run of commit
+   5726186, and the Crossings document's table printed that run's trimmed
+   fast_wcs_cold figures of the note above, with the crossings' worst K as
+   1.68 and worst S11 from 58 to 62 GHz as -11.8 dB, and ``s11_wide`` there
+   as -11.47 dB with no miss mark. The prose beside them called the figures
+   unverified and said that every limit held in both readings. That was
+   wrong for the stretch S11: in the second reading S11 from 58 to 62 GHz
+   alone is -9.98 dB, above the -10 dB asked from 57 to 64 GHz. Cause: the
+   generator printed every figure of the run, and the doubt stood only in
+   the prose. Fix: ``doc/figures.py`` withdraws those figures by name,
+   prints the second reading for S21, S11 and K and marks the others not
+   stated, and stops if a later run reads another figure there; the
+   Crossings document prints the same and marks ``s11_wide`` a miss, which
+   stands in the pending list.
 
 The plate on vcc_rf cost K at code 0 at a crossing
    With vb2's divider plate on vcc_rf, the least K at code 0 with vdd_lo off

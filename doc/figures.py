@@ -49,6 +49,7 @@ class Line:
     words: dict | None = None
     corner: str | None = None
     tt_note: str = ""
+    withdrawn: tuple = ()
 
     @property
     def expected_unit(self):
@@ -56,6 +57,33 @@ class Line:
 
 
 TRIM_FLAG = {0: "low", 1: "raised"}
+
+
+@dataclass(frozen=True)
+class Withdrawal:
+    """A run's figure at one corner that the tables do not print."""
+    corner: str
+    reading: str  # the figure withdrawn, as many digits as were read
+    second: float | None = None  # the second reading printed in its place, if one was taken
+
+
+# The trimmed rf run at fast_wcs_cold in the CI run of commit 5726186 reads S21
+# 1.5 dB low and K 0.46 high against the same deck with vb2's divider plate
+# drawn 42 or 44 um tall, which agree with each other (Design failures, section
+# One rf run at a crossing read 1.5 dB low and K 0.46 high). Its figures are
+# withdrawn. Each Withdrawal names the figure that it withdraws, so a run that
+# reads another figure there stops the tables until it is looked at.
+WRONG_READING = "fast_wcs_cold"
+SECOND_READING = ("Worst figures marked second reading replace the run's trimmed rf figures "
+                  "at fast_wcs_cold, which are withdrawn. They are from scratch runs of the "
+                  "CI run of commit 5726186's rf deck with vb2's divider plate drawn 42 and "
+                  "44 um tall, which agree. The least S21 from 57 to 64 GHz, the NF and B1 "
+                  "have no second reading at that crossing and are not stated there "
+                  "(Crossings document, section What the runs gave).")
+
+
+def withdraw(reading, second=None):
+    return (Withdrawal(WRONG_READING, reading, second),)
 
 rf = partial(Line, source="extracted layout", bench="rf")
 model = partial(Line, source="model", bench="model")
@@ -100,16 +128,18 @@ GROUPS = (
            rows=("s11_stored",), unit="dB", digits=".1f"),
     )),
     ("Crossings", (
-        crossing("S21 at 60 GHz", "at least 10 dB", rows=("s21",), unit="dB", digits=".1f"),
+        crossing("S21 at 60 GHz", "at least 10 dB", rows=("s21",), unit="dB", digits=".1f",
+                 withdrawn=withdraw("18.82", 20.35)),
         crossing("Least S21, 57 to 64 GHz", "at least 10 dB", rows=("s21_band",), unit="dB",
-                 digits=".1f"),
+                 digits=".1f", withdrawn=withdraw("17.49")),
         crossing("NF at 60 GHz, 50 ohm source at 290 K", "at most 7 dB", rows=("nf",), unit="dB",
-                 digits=".2f"),
+                 digits=".2f", withdrawn=withdraw("2.36")),
         crossing("Largest S11, 58 to 62 GHz", "at most -8 dB", rows=("s11",), unit="dB",
-                 digits=".1f"),
+                 digits=".2f", withdrawn=withdraw("-11.80", -9.98)),
         crossing("Least K, 1 to 120 GHz, trimmed", "above 1 (plan 1.2)", rows=("k_min", "k_budget"),
-                 digits=".2f"),
-        crossing("Least B1, 1 to 120 GHz, trimmed", "above 0", rows=("b1_min",), digits=".3f"),
+                 digits=".2f", withdrawn=withdraw("1.684", 1.228)),
+        crossing("Least B1, 1 to 120 GHz, trimmed", "above 0", rows=("b1_min",), digits=".3f",
+                 withdrawn=withdraw("0.136")),
         crossing("S21 at 60 GHz, code stored at 2.5 V and 27 C", "at least 10 dB",
                  rows=("s21_stored",), unit="dB", digits=".1f"),
         crossing("Gain of a 60 GHz burst after the search", "at least 10 dB", rows=("burst_gain",),
@@ -579,15 +609,50 @@ def line_cells(line, configuration, values, runs, allow_missing):
             raise FigureError(f"no figure for {', '.join(absent)} ('{line.figure}') in {runs}")
         return row_cells(line, tags, NOT_MEASURED, "", ""), absent
 
+    seconds, unstated = (), ()
     if line.rows:
         check_agreement(line, values)
+        values, seconds, unstated = withdrawn_values(line, values)
+        points = values[line.rows[0]]
         if missed(line, configuration, values):
             tags.append("unmet")
     tt, worst, corner = summarize(line, points, low_limit, high_limit)
     # A tt figure that the datasheet does not state gives its reason instead
     if line.tt_note:
         tt = line.tt_note
+    # Say which worst figure is a second reading and where none is stated
+    places = corner if isinstance(corner, list) else [corner]
+    if any(place(text)[0] in seconds for part in places for text in part.split(", ")):
+        worst += ", second reading"
+    if unstated:
+        places = ["the other corners" if text == "every corner" else text for text in places]
+        corner = places + [f"{name} not stated" for name in unstated]
     return row_cells(line, tags, tt, worst, corner), []
+
+
+def withdrawn_values(line, values):
+    """Return the line's rows with each withdrawn figure replaced by its second
+    reading or left out, and the corners given a second reading and left out."""
+    values = dict(values)
+    seconds, unstated = [], []
+    for withdrawal in line.withdrawn:
+        decimals = len(withdrawal.reading.partition(".")[2])
+        for row in line.rows:
+            kept = [point for point in values[row] if place(point.where)[0] != withdrawal.corner]
+            withdrawn = [point for point in values[row] if point not in kept]
+            if not withdrawn:
+                raise FigureError(f"'{line.figure}' withdraws {row} at {withdrawal.corner}, "
+                                  f"which the run does not give")
+            for point in withdrawn:
+                if format(point.value, f".{decimals}f") != withdrawal.reading:
+                    raise FigureError(f"{row} at {point.where} reads {point.value:g} where the "
+                                      f"tables withdraw the reading {withdrawal.reading}; look "
+                                      f"at the withdrawal in doc/figures.py")
+                if withdrawal.second is not None:
+                    kept.append(Point(point.where, withdrawal.second, point.unit))
+            values[row] = kept
+        (seconds if withdrawal.second is not None else unstated).append(withdrawal.corner)
+    return values, tuple(seconds), tuple(unstated)
 
 
 def build(runs, allow_missing, root=ROOT):
@@ -615,7 +680,8 @@ def build(runs, allow_missing, root=ROOT):
                                      values[line.configuration], runs, allow_missing)
             cells.append(row)
             unmeasured += absent
-        tables.append((title, cells))
+        note = SECOND_READING if any(line.withdrawn for line in lines) else ""
+        tables.append((title, cells, note))
     return tables, unmeasured
 
 
@@ -639,7 +705,7 @@ def render(label, tables, unmeasured):
     if unmeasured:
         opening += " The rows marked not measured have no figure in that run."
     text += textwrap.wrap(opening, 78) + [""]
-    for title, cells in tables:
+    for title, cells, note in tables:
         text += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1",
                  f"   :widths: {WIDTHS}", ""]
         for row in [list(COLUMNS)] + cells:
@@ -647,6 +713,8 @@ def render(label, tables, unmeasured):
                 value = cell_text(cell, "       ")
                 text.append(("   * -" if index == 0 else "     -") + (f" {value}" if value else ""))
         text.append("")
+        if note:
+            text += textwrap.wrap(note, 78) + [""]
     return "\n".join(text)
 
 
@@ -673,7 +741,7 @@ def main(arguments=None):
     if unmeasured:
         say(f"not measured in this run: {', '.join(unmeasured)}")
     Path(options.out).write_text(render(options.label, tables, unmeasured))
-    count = sum(len(cells) for _, cells in tables)
+    count = sum(len(cells) for _, cells, _ in tables)
     say(f"wrote {options.out}: {len(tables)} tables, {count} lines")
     return 0
 

@@ -26,9 +26,11 @@ def lines_by_row():
             for _, lines in figures.GROUPS for line in lines for row in line.rows}
 
 
-def write_run(folder, drop=None):
-    """Write a run of every configured row at its corners, all figures 1."""
+def write_run(folder, drop=None, given=None):
+    """Write a run of every configured row at its corners, all figures 1 but
+    the readings that the tables withdraw and those given by (row, corner)."""
     owners = lines_by_row()
+    given = given or {}
     for name in figures.CONFIGURATIONS:
         configuration = figures.read_configuration(ROOT / "signoff" / f"{name}.toml")
         spec_folder = folder / name / "spec"
@@ -39,9 +41,12 @@ def write_run(folder, drop=None):
             for row, spec in configuration.rows.items():
                 if row == drop:
                     continue
-                unit = owners[(name, row)].expected_unit
+                line = owners[(name, row)]
+                readings = {withdrawal.corner: withdrawal.reading for withdrawal in line.withdrawn}
                 for where in places(spec, configuration):
-                    writer.writerow([row, where, "1.0", unit, "schematic"])
+                    corner = where.split()[0]
+                    value = given.get((row, corner), readings.get(corner, "1.0"))
+                    writer.writerow([row, where, value, line.expected_unit, "schematic"])
         report = {"checks": {check: {"status": "pass", "items": []} for check in ("drc", "lvs")}}
         (folder / name / "report.json").write_text(json.dumps(report))
 
@@ -107,6 +112,30 @@ def test_tt_note_replaces_the_tt_figure(tmp_path):
     assert "not stated, see Figures not stated" in text
     assert "- 1.00" in text
     print("tt figure withheld, worst kept")
+
+
+def crossing_cells(text, figure):
+    return text.split("Crossings\n~~~~~~~~~")[1].split(f"   * - {figure}")[1].split("   * -")[0]
+
+
+def test_withdrawn_figure_gives_way(tmp_path):
+    raised = {(row, corner): "2.0" for row in ("k_min", "k_budget")
+              for corner in ("slow_cold_high", "fast_hot_low", "slow_bcs_hot")}
+    write_run(tmp_path, given=raised)
+    out = tmp_path / "electrical.rst"
+    assert figures.main(["test run", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "- 1.23, second reading\n     - fast_wcs_cold" in crossing_cells(text, "Least K")
+    assert "| fast_wcs_cold not stated" in crossing_cells(text, "Least B1")
+    assert "Worst figures marked second reading" in text.split("Channel model")[0]
+    print("withdrawn K replaced by its second reading, withdrawn B1 not stated")
+
+
+def test_other_reading_stops_the_tables(tmp_path):
+    write_run(tmp_path, given={("b1_min", "fast_wcs_cold"): "0.2"})
+    with pytest.raises(FigureError, match="withdraw"):
+        figures.build(tmp_path, allow_missing=False)
+    print("a run that reads another figure where one is withdrawn refused")
 
 
 # Whole runs
