@@ -536,9 +536,10 @@ stretch aims of the specification: the input compression point, and S11 from
   document, section What the runs gave).
 
 At the four crossings every receive row, the burst gain and the supply-step
-Vce are met in the CI run of commit 5726186 (Crossings table above), with
+Vce are met in the CI runs of commits 5726186 and 60f5a04, which print the
+same figures (Crossings table above, generated from the second), with
 the least S21 of 12.0 dB at 60 GHz and 11.5 dB from 57 to 64 GHz at ss
-transistors with bcs passives, 85 C and 2.25 V. That run's trimmed ``rf``
+transistors with bcs passives, 85 C and 2.25 V. Their trimmed ``rf``
 figures at ff transistors with wcs passives, -20 C and 2.75 V are withdrawn
 (Figures not stated, below); the specification's binding limits and the
 plan's K of 1.2 hold in both readings there. The plan's misses at the
@@ -556,7 +557,7 @@ circuit's K in that state (Design failures, section K at code 0 moved with an
 unrelated plate, gives the runs). The worst entry, at fast_cold, is stated.
 
 At ff transistors with wcs passives, -20 C and 2.75 V, the trimmed ``rf``
-figures of the CI run of commit 5726186 are withdrawn, since the same deck
+figures of the CI runs of commits 5726186 and 60f5a04 are withdrawn, since the same deck
 with vb2's divider plate drawn 1 um shorter or taller reads S21 1.5 dB
 higher and K 0.46 lower (Design failures, section One rf run at a crossing
 read 1.5 dB low and K 0.46 high). The Crossings table gives the second

@@ -47,9 +47,11 @@ The figures below come from the CI run of commit 5726186 (`.ci/run` on a fresh c
 empty HOME), read from its `build/signoff/rielna/spec/values.csv`,
 `build/signoff/rielna_crossings/spec/values.csv`, `build/signoff/rielna_macro/spec/values.csv`
 and bench logs. The datasheet gives every row of the three configurations with its source and
-bench, in tables that `doc/figures.py` generates from that run. Worst is over the four corners
-(tt, slow_cold, slow_hot, fast_cold), both temperature ends where the row asks for them, and 20
-mismatch seeds where the row has samples. The crossings of supply, temperature and process are
+bench, in tables that `doc/figures.py` last generated from the CI run of commit 60f5a04. That
+run gives the same figures: the generator of commit 81d4cd6 writes from it, byte for byte, the
+tables that it wrote from the run of 5726186. Worst is over the four corners (tt, slow_cold,
+slow_hot, fast_cold), both temperature ends where the row asks for them, and 20 mismatch seeds
+where the row has samples. The crossings of supply, temperature and process are
 the four corners of `signoff/rielna_crossings.toml`.
 
 | figure | limit | tt | worst | where | source |
