@@ -104,17 +104,17 @@ by the same runs.
 The trimmed ``rf`` run at fast_wcs_cold in that CI run gives S21 18.82 dB,
 least K 1.684 and S11 -11.80 dB from 58 to 62 GHz, which the same deck with
 vb2's divider plate drawn 1 um shorter or taller does not repeat. Its
-figures are withdrawn here and in the datasheet's Crossings table (Design failures, section One rf run at a crossing read
-1.5 dB low and K 0.46 high). The second reading is from those scratch runs
-of the same deck, with the plate edited in its netlist to 42 and 44 um tall
-instead of 43 um, which agree with each other: S21 20.35 dB, least K 1.228 and S11 -9.98 dB.
-The stored-code run of the same CI run gives 20.41 dB and -9.95 dB there.
-The second reading took no least S21 from 57 to 64 GHz, S21 peak, NF or B1,
-so those are not stated at that crossing; S11 from 57 to 64 GHz is at least
-the -9.98 dB of 58 to 62 GHz. The specification's binding limits and the
-plan's K of 1.2 hold in both readings, the K by 0.03 in the second; the
-stretch S11 of -10 dB from 57 to 64 GHz does not hold in the second (The
-misses, below).
+figures are withdrawn here and in the datasheet's Crossings table (Design
+failures, section One rf run at a crossing read 1.5 dB low and K 0.46 high).
+The second reading is from scratch runs of that CI run's deck with the plate
+edited in its netlist to 42 and 44 um tall instead of 43 um, which agree
+with each other: S21 20.35 dB, least K 1.228 and S11 -9.98 dB. The
+stored-code run of the same CI run gives 20.41 dB and -9.95 dB there. The
+second reading took no least S21 from 57 to 64 GHz, S21 peak, NF or B1, so
+those are not stated at that crossing; S11 from 57 to 64 GHz is at least the
+-9.98 dB of 58 to 62 GHz. The specification's binding limits and the plan's
+K of 1.2 hold in both readings, the K by 0.03 in the second; the stretch S11
+of -10 dB from 57 to 64 GHz does not hold in the second (The misses, below).
 
 Every block worked at every
 crossing: the reference started, the search ended on a code inside 2 to 29

@@ -532,8 +532,9 @@ stretch aims of the specification: the input compression point, and S11 from
   1.8 to 2.8 dB lower (CI runs of commits d6a8e13 and b6f38a6).
 - The stretch S11 of -10 dB from 57 to 64 GHz is not met at ff transistors
   with wcs passives, -20 C and 2.75 V, where S11 from 58 to 62 GHz reads
-  -9.98 dB (second reading) and -9.95 dB at the stored code (Crossings
-  document, section What the runs gave).
+  -9.98 dB (second reading, scratch runs of the CI run of commit 5726186's
+  deck) and -9.95 dB at the stored code (CI run of commit 5726186); Crossings
+  document, section What the runs gave.
 
 At the four crossings every receive row, the burst gain and the supply-step
 Vce are met in the CI runs of commits 5726186 and 60f5a04, which print the
@@ -557,13 +558,14 @@ circuit's K in that state (Design failures, section K at code 0 moved with an
 unrelated plate, gives the runs). The worst entry, at fast_cold, is stated.
 
 At ff transistors with wcs passives, -20 C and 2.75 V, the trimmed ``rf``
-figures of the CI runs of commits 5726186 and 60f5a04 are withdrawn, since the same deck
-with vb2's divider plate drawn 1 um shorter or taller reads S21 1.5 dB
-higher and K 0.46 lower (Design failures, section One rf run at a crossing
-read 1.5 dB low and K 0.46 high). The Crossings table gives the second
-reading in their place for S21, S11 and K, and states no least S21 from 57
-to 64 GHz, NF or B1 at that crossing. The Crossings document, section What
-the runs gave, gives both readings.
+figures of the CI runs of commits 5726186 and 60f5a04 are withdrawn, since
+the same deck with vb2's divider plate drawn 1 um shorter or taller reads
+S21 1.5 dB higher and K 0.46 lower (scratch runs of the CI run of commit
+5726186's deck; Design failures, section One rf run at a crossing read
+1.5 dB low and K 0.46 high). The Crossings table gives the second reading in
+their place for S21, S11 and K, and states no least S21 from 57 to 64 GHz,
+NF or B1 at that crossing. The Crossings document, section What the runs
+gave, gives both readings.
 
 Channel model
 ~~~~~~~~~~~~~

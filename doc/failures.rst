@@ -518,8 +518,9 @@ The Crossings tables printed the wrong reading
    1.68 and worst S11 from 58 to 62 GHz as -11.8 dB, and ``s11_wide`` there
    as -11.47 dB with no miss mark. The prose beside them called the figures
    unverified and said that every limit held in both readings. That was
-   wrong for the stretch S11: in the second reading S11 from 58 to 62 GHz
-   alone is -9.98 dB, above the -10 dB asked from 57 to 64 GHz. Cause: the
+   wrong for the stretch S11: in the second reading (the scratch runs of the
+   note above) S11 from 58 to 62 GHz alone is -9.98 dB, above the -10 dB
+   asked from 57 to 64 GHz. Cause: the
    generator printed every figure of the run, and the doubt stood only in
    the prose. Fix: ``doc/figures.py`` withdraws those figures by name,
    prints the second reading for S21, S11 and K and marks the others not

@@ -621,9 +621,10 @@ def line_cells(line, configuration, values, runs, allow_missing):
     if line.tt_note:
         tt = line.tt_note
     # Say which worst figure is a second reading and where none is stated
-    places = corner if isinstance(corner, list) else [corner]
-    if any(place(text)[0] in seconds for part in places for text in part.split(", ")):
+    if any(place(point.where)[0] in seconds and number(line, point.value) in worst.split()
+           for point in points):
         worst += ", second reading"
+    places = corner if isinstance(corner, list) else [corner]
     if unstated:
         places = ["the other corners" if text == "every corner" else text for text in places]
         corner = places + [f"{name} not stated" for name in unstated]

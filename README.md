@@ -94,11 +94,13 @@ gates nothing. It is met at slow_hot only: the output power at the 1 dB point is
 -9.2 dBm at every corner, so the input point falls as the gain rises toward fast_cold
 (Datasheet, section Unmet rows). The stretch S11 of -10 dB from 57 to 64 GHz is not met at ff
 transistors with wcs passives, -20 C and 2.75 V, where S11 from 58 to 62 GHz reads -9.98 dB
-(second reading) and -9.95 dB at the stored code. `signoff/pending` lists that miss, the misses
-of the run of every block's bench at the crossings (Crossings document), which is made once
-outside CI, and the least K at code 0 that the crossings' rf runs print at fast_wcs_cold (1.198
-against the plan's 1.2). The CI run's trimmed rf figures at that crossing are withdrawn, and the
-Crossings document, section What the runs gave, gives the second reading.
+(second reading, scratch runs of the CI run of commit 5726186's deck) and -9.95 dB at the
+stored code (CI run of commit 5726186). The CI run's trimmed rf figures at that crossing are
+withdrawn, and the Crossings document, section What the runs gave, gives the second reading.
+`signoff/pending` lists both stretch misses, the misses of the run of every block's bench at the
+crossings (Crossings document), which is made once outside CI, and the least K at code 0 that
+the crossings' rf runs print at fast_wcs_cold (1.198 against the plan's 1.2, CI run of commit
+5726186).
 
 ## Quick start
 
